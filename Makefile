@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise p1db iip3 dc function bias_loop noise_params
 CORNER ?= tt
 
-.PHONY: all characterise test pytest signoff noise-params crossings clean
+.PHONY: all characterise test pytest signoff noise-params crossings layout clean
 
 all: characterise
 
@@ -14,8 +14,22 @@ all: characterise
 characterise:
 	tclsh scripts/characterise.tcl $(CORNER) $(BENCHES)
 
-# Test command: unit tests, then every configuration, whole
-test: pytest signoff
+# Drawn core
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/miyor_core.gds
+
+build/layout/miyor_core.gds: layout/miyor_core.tcl layout/kit_cells.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(PYTHON) ../../layout/kit_cells.py npn .
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/miyor_core.tcl > magic.log 2>&1
+	@if grep -i "error\|couldn't\|can't\|invalid" build/layout/magic.log; then \
+	    echo "layout: Magic reported the lines above; see build/layout/magic.log"; exit 1; fi
+	cd build/layout && $(PYTHON) ../../layout/kit_cells.py finish miyor_core.gds
+
+# Test command: unit tests, the layout, then every configuration, whole
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

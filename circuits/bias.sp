@@ -29,14 +29,14 @@ xq7 refc refb re7 gnd npn13G2 Nx=1
 xq8 refc refb re8 gnd npn13G2 Nx=1
 
 * ballast: 1.7 mV at 25 uA, the drop of Le at 3.5 mA
-xrb1 re1 gnd gnd rppd w=5u l=1u
-xrb2 re2 gnd gnd rppd w=5u l=1u
-xrb3 re3 gnd gnd rppd w=5u l=1u
-xrb4 re4 gnd gnd rppd w=5u l=1u
-xrb5 re5 gnd gnd rppd w=5u l=1u
-xrb6 re6 gnd gnd rppd w=5u l=1u
-xrb7 re7 gnd gnd rppd w=5u l=1u
-xrb8 re8 gnd gnd rppd w=5u l=1u
+xrb1 re1 gnd gnd rppd w=5u l=1.2u
+xrb2 re2 gnd gnd rppd w=5u l=1.2u
+xrb3 re3 gnd gnd rppd w=5u l=1.2u
+xrb4 re4 gnd gnd rppd w=5u l=1.2u
+xrb5 re5 gnd gnd rppd w=5u l=1.2u
+xrb6 re6 gnd gnd rppd w=5u l=1.2u
+xrb7 re7 gnd gnd rppd w=5u l=1.2u
+xrb8 re8 gnd gnd rppd w=5u l=1.2u
 
 * reference base resistor: 17.5 times the input feed, so the base-current drops cancel
 xrrb bline refb gnd rhigh w=1u l=49.3u

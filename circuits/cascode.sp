@@ -10,8 +10,8 @@ x6 c cb e gnd npn13G2 Nx=10
 x7 c cb e gnd npn13G2 Nx=10
 
 * divider at 0.81 of the rail, 1 mA, which keeps the base stiff against its base current
-xrtop vcci cb gnd rsil w=0.5u l=31.9u
-xrbot cb gnd gnd rsil w=0.5u l=140.3u
+xrtop vcci cb gnd rsil w=1u l=63.8u
+xrbot cb gnd gnd rsil w=1u l=280.6u
 
 * base decoupling, 1.8 ohm at 2.44 GHz
 xcb1 cb gnd cap_cmim w=70u l=70u
@@ -20,6 +20,4 @@ xcb3 cb gnd cap_cmim w=70u l=70u
 xcb4 cb gnd cap_cmim w=70u l=70u
 xcb5 cb gnd cap_cmim w=70u l=70u
 
-* wire load
-xwe e gnd cparasitic c=20f
 .ends cascode

@@ -5,9 +5,6 @@ xin casc rfb emit gnd input_stage
 xcas tank casc vcci gnd cascode
 xload tank lld vcci gnd tuned_load
 
-* wire loads
-xwb rfb gnd cparasitic c=20f
-xwe emit gnd cparasitic c=20f
 .ends miyor_core
 .include bias.sp
 .include input_stage.sp

@@ -12,6 +12,4 @@ xcd1 vcci gnd cap_cmim w=70u l=70u
 xcd2 vcci gnd cap_cmim w=70u l=70u
 xcd3 vcci gnd cap_cmim w=70u l=70u
 
-* wire load
-xwt tank gnd cparasitic c=30f
 .ends tuned_load
