@@ -5,35 +5,7 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Run one deck and refuse a log with any error in it
-proc simulate {deck} {
-    set log [file rootname $deck].log
-    puts "running ngspice on [file tail $deck]"
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        fail "ngspice failed on $deck: $message; see $log"
-    }
-    foreach line [split [read_text $log] "\n"] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|no such vector|Undefined parameter} $line]} {
-            fail "ngspice: [string trim $line]; see $log"
-        }
-    }
-    return $log
-}
+source [file join [file dirname [info script]] netlist.tcl]
 
 # Read the rows of numbers that wrdata wrote
 proc read_rows {path} {
@@ -59,41 +31,38 @@ set root [pwd]
 set work $env(SIGNOFF_DIR)
 set pi [expr {acos(-1)}]
 
-# Insert the probe between the helper's emitter and its line
-set lines {}
+# Insert the probe between the helper's emitter and its line, in a copy of the simulated netlist
+set netlist [netlist_lines $env(SIGNOFF_NETLIST)]
+puts "read [llength $netlist] lines of $env(SIGNOFF_NETLIST)"
+set probed {}
 set helpers 0
-foreach line [split [read_text [file join $root circuits bias.sp]] "\n"] {
-    set words [regexp -all -inline {\S+} $line]
-    if {[llength $words] >= 6 && [string match -nocase x* [lindex $words 0]] && [string equal -nocase [lindex $words 5] npn13G2] && [lindex $words 2] eq "ibias"} {
-        set line_node [lindex $words 3]
-        lappend lines [join [lreplace $words 3 3 loop_drive] " "]
-        lappend lines "vloop $line_node loop_drive dc 0 ac {loop_vac}"
-        lappend lines "iloop 0 loop_drive dc 0 ac {loop_iac}"
-        incr helpers
-    } else {
-        lappend lines $line
+foreach line $netlist {
+    if {[string index $line 0] eq "x"} {
+        lassign [instance_parts $line] nodes cell
+        if {$cell eq "npn13g2" && [lindex $nodes 1] eq "ibias"} {
+            set words [words $line]
+            set line_node [lindex $words 3]
+            lappend probed [join [lreplace $words 3 3 loop_drive] " "]
+            lappend probed "vloop $line_node loop_drive dc 0 ac {loop_vac}"
+            lappend probed "iloop 0 loop_drive dc 0 ac {loop_iac}"
+            incr helpers
+            puts "helper [lindex $words 0] found, its emitter on $line_node"
+            continue
+        }
     }
+    lappend probed $line
 }
 if {$helpers != 1} {
-    fail "circuits/bias.sp has $helpers npn13G2 with its base on ibias, not one helper"
+    fail "the simulated netlist has $helpers npn13G2 with the base on ibias, not one helper"
 }
-write_text [file join $work bias_probed.sp] [join $lines "\n"]
-puts "probe inserted between the helper's emitter and $line_node"
+set probed_netlist [file join $work netlist_probed.sp]
+write_text $probed_netlist "* simulated netlist with the loop probe\n[join $probed "\n"]\n"
 
-# Build the macro around the probed bias block
-# ngspice keeps the first definition of a subcircuit and ignores a later one with a warning,
-# so the probed bias must come before the netlist.
-# The voltage run gives Tv = -v(helper side)/v(line side) and the current run gives
-# Ti = i(into the helper side)/i(into the line side). Both combine into the loop gain
-# T = (Tv Ti - 1)/(Tv + Ti + 2) of R. Tian et al., "Striving for small-signal stability",
-# IEEE Circuits and Devices Magazine, 2001.
-set deck [file join $work loop.sp]
-write_text $deck "MIYOR bias loop gain
-.include $env(SIGNOFF_HEADER)
-.include [file join $work bias_probed.sp]
-.include $env(SIGNOFF_NETLIST)
-.include $root/circuits/emitter_follower.sp
-.include $root/benches/ibias_source.sp
+# Build the macro around the probed netlist
+set circuit [file join $work loop_circuit.sp]
+write_text $circuit "* MIYOR bias loop circuit
+.include $probed_netlist
+[follower_include $netlist $root].include $root/benches/ibias_source.sp
 .include $root/benches/supply.sp
 .include $root/circuits/coil.sp
 .include $root/circuits/miyor.sp
@@ -108,6 +77,35 @@ rl rfout 0 50
 xdut rfin rfout ibias en vcc 0 miyor
 * add 5 % to IBIAS at 20 ns
 istep 0 ibias pwl(0 0 20n 0 20.1n 10u)
+"
+
+# Name the probe's nets as they stand in the hierarchy
+lassign [netlist_parse [netlist_lines $circuit]] top cells
+set placed {}
+foreach entry [netlist_walk $cells $top] {
+    if {[dict get $entry cell] eq "npn13g2" && [lindex [dict get $entry local] 2] eq "loop_drive"} {
+        lappend placed $entry
+    }
+}
+if {[llength $placed] != 1} {
+    fail "the probed helper stands [llength $placed] times in the macro, not once"
+}
+set helper [lindex $placed 0]
+set scope [dict get $helper prefix]
+set drive_net [net_name $scope [dict get $helper mapping] loop_drive]
+set line_net [net_name $scope [dict get $helper mapping] $line_node]
+set probe_source [expr {$scope eq "" ? "vloop" : "v.$scope.vloop"}]
+puts "probe at [dict get $helper path], between $line_net and $drive_net"
+
+# Inject a voltage, then a current, and step IBIAS
+# The voltage run gives Tv = -v(helper side)/v(line side) and the current run gives
+# Ti = i(into the helper side)/i(into the line side). Both combine into the loop gain
+# T = (Tv Ti - 1)/(Tv + Ti + 2) of R. Tian et al., "Striving for small-signal stability",
+# IEEE Circuits and Devices Magazine, 2001.
+set deck [file join $work loop.sp]
+write_text $deck "MIYOR bias loop gain
+.include $env(SIGNOFF_HEADER)
+.include $circuit
 
 .control
 set num_threads=1
@@ -116,15 +114,15 @@ set wr_vecnames
 
 * inject a voltage
 ac dec 50 1k 20g
-let va = v(xdut.xcore.xbias.loop_drive)
-let vb = v(xdut.xcore.xbias.$line_node)
+let va = v($drive_net)
+let vb = v($line_net)
 
 * inject a current
 alterparam loop_vac=0
 alterparam loop_iac=1
 reset
 ac dec 50 1k 20g
-let forward = -i(v.xdut.xcore.xbias.vloop)
+let forward = -i($probe_source)
 
 * combine the two runs
 let tv = -ac1.va/ac1.vb
@@ -136,14 +134,11 @@ wrdata [file join $work loop.txt] loop_re loop_im
 
 * step IBIAS
 tran 20p 120n
-wrdata [file join $work step.txt] v(ibias) v(xdut.xcore.xbias.$line_node)
+wrdata [file join $work step.txt] v(ibias) v($line_net)
 .endc
 .end
 "
-set log [simulate $deck]
-if {![regexp {redefinition of .subckt bias, ignored} [read_text $log]]} {
-    fail "ngspice did not report the stock bias block as redefined, so the probe may not be in place; see $log"
-}
+simulate $deck
 
 # Find the unity-gain crossing and the phase there
 set previous {}
