@@ -106,7 +106,7 @@ if {[llength $helpers] != 1} {
 lassign [dict get [lindex $helpers 0] nets] helper_collector - bias_line
 puts "helper [dict get [lindex $helpers 0] path], collector $helper_collector, bias line $bias_line"
 
-# The reference's base is fed from the bias line through one resistor
+# Take the reference's base, fed from the bias line through one resistor
 set reference_bases {}
 foreach entry $resistors {
     lassign [dict get $entry nets] first second
@@ -152,7 +152,7 @@ foreach entry $npn {
         set name other
     }
     if {$name eq "other"} {
-        puts "note: $path (c $collector, b $base, e $emitter) fits no block"
+        puts "$path (c $collector, b $base, e $emitter) fits no block, so only its Vce is judged"
     }
     dict set unit_name $path $name
     dict incr counts $name
@@ -191,11 +191,12 @@ foreach entry $npn {
     }
     lappend save_lines "$line $device\[ic\] $device\[ib\]"
 }
+# The kit's resistor subcircuits hold one r3_cmc device, nr1, whose ibody is the body current.
 foreach entry $resistors {
     lappend save_lines "save @n.[dict get $entry path].nr1\[ibody\]"
 }
 
-# Read each npn13G2 at the end of both phases and 0.5 us before each
+# Read each npn13G2 at the end of both phases, with its drift over the last 0.5 us
 set read_lines {}
 set index 0
 foreach entry $npn {
@@ -220,8 +221,6 @@ foreach entry $resistors {
 }
 
 # Write the deck
-# The disabled phase runs for 8 us: the rhigh pull-up charges the rail switch's gate
-# slowly, so the rail needs about 3 us to collapse.
 set deck [file join $work dc.sp]
 write_text $deck "MIYOR DC operating point, enabled and disabled
 .include $env(SIGNOFF_HEADER)
@@ -230,14 +229,21 @@ write_text $deck "MIYOR DC operating point, enabled and disabled
 .control
 set num_threads=1
 set numdgt=10
+
+* save the terminals and currents that are read
 [join $save_lines "\n"]
+
+* Run the disabled phase for 8 us. The rhigh pull-up charges the rail switch's gate
+* slowly, so the rail needs about 3 us to collapse.
 tran 5n 9u
 
+* find the end of each phase, and 0.5 us before it
 let on = floor(mean(time le 1u)*length(time) + 0.5) - 1
 let off = length(time) - 1
 let on_early = floor(mean(time le 0.5u)*length(time) + 0.5) - 1
 let off_early = floor(mean(time le 8.5u)*length(time) + 0.5) - 1
 
+* read the supplies, the helper and the follower
 let vdd_on = v(vdd)\[on\]
 let ibias_on = v(ibias)\[on\]
 let icc_on = i(vicc)\[on\]
@@ -250,6 +256,8 @@ let vcc_minus_ibias = v(vcc)\[on\] - v(ibias)\[on\]
 let vbe_follower_off = [probe $follower_base]\[off\] - [probe $follower_emitter]\[off\]
 print vdd_on ibias_on icc_on icc_drift icc_off iib_on
 print vce_helper vbc_helper vcc_minus_ibias vbe_follower_off
+
+* read every npn13G2 and resistor
 [join $read_lines "\n"]
 .endc
 .end

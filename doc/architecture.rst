@@ -96,3 +96,34 @@ Benches
 The benches and printed names are fixed by the locked limits: sparam, noise,
 p1db, iip3, dc, function, bias_loop and model. noise_params is the sizing
 bench. The VCC pin carries 1 nH in sparam, noise, p1db, iip3 and function.
+
+dc and bias_loop are command benches. Each reads the netlist that signoff
+simulates (``$SIGNOFF_NETLIST``), the schematic or the flat extracted core, and
+finds its devices and nets there, so both run unchanged once the core is drawn.
+The follower's schematic is included only where that netlist lacks it.
+
+dc sorts every npn13G2 of the macro into a block by its nets. A unit with every
+terminal on ground is a dummy: it is counted (``npn_dummy_count``) and not
+measured. ``in_ratio`` and ``sink_ratio`` take the input and sink blocks.
+
+=========  ====================================================================
+Block      Found as
+=========  ====================================================================
+input      emitter on emit
+cascode    collector on tank
+helper     base on ibias (exactly one); its collector is hc, its emitter bline
+diode      emitter on hc
+reference  base one kit resistor away from bline (refb)
+sink       in the follower, base on sinkb
+follower   in the follower, collector on vcci; its base is fb
+=========  ====================================================================
+
+dc fails when ngspice reports an error, when a value it reads is missing, when
+no npn13G2 is found, or when the enabled phase has not settled (Vce drift over
+1 mV or supply drift over 1 uA in its last 0.5 us). It also compares the DC
+current of every rsil, rppd and rhigh with EN high against the kit's limit for
+its width (2, 1.2 and 0.6 mA per um of w) and prints the highest ratio as
+``res_current_ratio_max`` with the resistor that sets it.
+
+bias_loop inserts its probe by rewriting the one npn13G2 whose base is on ibias
+in a copy of the netlist, and fails unless exactly one line matches.
