@@ -345,7 +345,7 @@ if {![llength $resistors]} {
 }
 puts "highest resistor current: $worst_resistor"
 
-# Work out the figures
+# Work out the figures, with the input and sink against their mirror ratios to IBIAS
 set vdd_on [value vdd_on]
 set iib_on [value iib_on]
 set icc_on [value icc_on]

@@ -150,9 +150,7 @@ proc net_name {prefix mapping node} {
 }
 
 # Walk the hierarchy below the given lines and list every subcircuit instance
-# Each entry is a dict: path, cell, nets (global), parameters, prefix and mapping of
-# the scope it stands in, local (its own node names), and leaf (1 for a cell that the
-# netlist does not define, such as the kit's npn13G2 and resistors).
+# A leaf is a cell that the netlist does not define, such as the kit's npn13G2.
 proc netlist_walk {cells lines {prefix ""} {mapping {}}} {
     set found {}
     foreach line $lines {
