@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise p1db iip3 dc function bias_loop noise_params
 CORNER ?= tt
 
-.PHONY: all characterise test pytest signoff noise-params crossings layout clean
+.PHONY: all characterise test pytest signoff noise-params crossings layout plots clean
 
 all: characterise
 
@@ -27,6 +27,10 @@ build/layout/miyor_core.gds: layout/miyor_core.tcl layout/kit_cells.py
 	@if grep -i "error\|couldn't\|can't\|invalid" build/layout/magic.log; then \
 	    echo "layout: Magic reported the lines above; see build/layout/magic.log"; exit 1; fi
 	cd build/layout && $(PYTHON) ../../layout/kit_cells.py finish miyor_core.gds
+
+# Picture of the drawn core for the documents
+plots: build/layout/miyor_core.gds
+	$(PYTHON) scripts/plot_layout.py build/layout/miyor_core.gds doc/layout.png
 
 # Test command: unit tests, the layout, then every configuration, whole
 test: pytest layout signoff

@@ -142,6 +142,21 @@ lassign $plate x1 y1 x2 y2
 stack [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}] 3 6
 rect metal6 48.5 0 68.6 [lindex $plate 3]
 
+# Estimate the emitter path from the tap to the units, which adds to Le's DC drop.
+# Extraction is capacitance only, so this figure is the only record of it. Via2 takes
+# 20 ohm a cut and TopVia1 4 ohm (the kit's LEF), TopMetal1 21 mohm a square, and the
+# current enters the plate evenly along the rows, a third of their length in squares.
+set pitch 0.41
+set cuts_via2 [expr {[llength $inputs] * int((18.05 - 0.1) / $pitch) * int((1.1 - 0.1) / $pitch)}]
+set cuts_top [expr {int(($x2 - $x1 - 1.2 - 0.84) / 0.84) * int(($y2 - $y1 - 1.2 - 0.84) / 0.84)}]
+set width [expr {$x2 - $x1}]
+set squares [expr {([row 1] - 0.0) / $width + ([row 14] - [row 1]) / $width / 3.0}]
+set r_via2 [expr {20.0 / $cuts_via2}]
+set r_via [expr {4.0 / $cuts_top * 3}]
+set r_metal [expr {0.021 * $squares}]
+puts [format "emitter path: via2 %.1f mohm (%d cuts), plate vias %.1f mohm, TopMetal1 %.1f mohm (%.2f squares), total %.3f ohm" \
+    [expr {1e3 * $r_via2}] $cuts_via2 [expr {1e3 * $r_via}] [expr {1e3 * $r_metal}] $squares [expr {$r_via2 + $r_via + $r_metal}]]
+
 # Cascode rows: base to cb bus, emitter to casc bus, collector to tank bus
 foreach r $cascodes {
     set y [row $r]
