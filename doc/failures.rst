@@ -77,3 +77,45 @@ sank 265 uA, so part of IBIAS ran through the helper's base-emitter junction
 into the clamped bias line. Cause: the clamp's on-resistance of about 2.5 kohm
 at 2.25 V of gate drive. Fix: the pin clamp is 10 um wide, which holds the pin
 at 0.09 V (dc bench, EN-low phase, slow_hot).
+
+Gates shorted to their drains in the first layout
+-------------------------------------------------
+
+The first extraction merged gnd, ibias, en and enb into one net, and LVS
+reported the ibias and en ports shorted to the substrate. Cause: the layout
+script halved integer widths with Tcl's integer division, so the gate pad of
+each 5 um NMOS sat 0.5 um low and covered its drain and source strips, and the
+pads of every 1 um resistor came out 0.04 um wide. Fix: every half width is
+taken as ``w / 2.0``.
+
+Clamp source tied only through the substrate
+--------------------------------------------
+
+LVS then refused the 2 um bias-line clamp, whose source reached gnd only
+through the substrate. Cause: the metal1 link from the clamps' tie strip
+stopped 0.2 um short of the metal1 on the vertical tie, because a tie's metal
+is drawn 0.2 um inside its diffusion. Fix: the links overlap the tie's metal.
+
+Via stacks against the endcap rules
+-----------------------------------
+
+KLayout's deck flagged the corner cuts of every via stack (M2.c1 to V4.c1) and
+327 TopVia1 cuts on the emitter plate (TV1.d). Cause: each metal of a stack was
+drawn exactly over its cut area, so corner cuts lacked the 0.05 um endcap, and
+TopMetal1 needs 0.42 um round TopVia1. Fix: each stack grows its metals by
+0.1 um, and by 0.5 um where it reaches TopMetal1 or TopMetal2, and the plate's
+cuts are kept 0.6 um inside it.
+
+Wide plates without slits
+-------------------------
+
+Slt.c flagged the gnd plate under the decoupling capacitors and two TopMetal2
+straps. Cause: the Metal5 plate ran 37 um past the last capacitor column, and
+the straps were 40 um wide, while both layers need slits above 30 um. Fix: the
+plate ends at the last capacitor, and the straps are 20 um wide.
+
+Rail switch far from its well tie
+---------------------------------
+
+LU.a flagged the top of the 20 um rail switch, 21 um from the one n-tap below
+it. Fix: a second n-tap above the switch, tied to vcc.
