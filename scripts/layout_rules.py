@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""Measure two layout rules of MIYOR on a GDS: latch-up LU.b and wide-metal spacing.
-
-Usage: python3 scripts/layout_rules.py GDS [--cell TOP]
-
-Works on the flattened top cell (the single top cell unless --cell names one).
-Prints progress, one line per violation with its location in um, then one line
-per figure, exactly "name = number":
-
-    lu_b_count, lu_b_margin_um,
-    m1_wide_count, m1_wide_margin_um, mn_wide_count, mn_wide_margin_um,
-    mn_huge_count, mn_huge_margin_um, tm2_wide_count, tm2_wide_margin_um
-
-Where nothing qualifies for a margin, the count (0) is printed and, in place of
-the margin line, a plain line without "=" says so. No other line holds "=".
-
-Exits non-zero on a missing, unreadable or garbled file, a missing top cell, a
-layout with no Activ (LU.b cannot run) or with no shapes on any of the metal
-layers checked.
-"""
+"""MIYOR layout rule measurement"""
 
 import argparse
 import math

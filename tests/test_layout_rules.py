@@ -1,8 +1,4 @@
-"""Layout-rule measurement tests: LU.b and wide-metal spacing (scripts/layout_rules.py)
-
-Each test draws its own small layout with klayout.db into tmp_path, runs the
-script as a subprocess and checks its counts and margins.
-"""
+"""Layout rule measurement tests"""
 
 import re
 import subprocess
