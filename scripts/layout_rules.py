@@ -437,12 +437,36 @@ def spacing(layout, cell, dbu, metal_regions, out):
             out.append((f"{name}_margin_um", fmt(margin * dbu)))
 
 
-# ----------------------------------------------------------------------------
+def check_ports(netlist, layout, cell):
+    """Refuse a layout whose top cell lacks a label for a port of the extracted subcircuit."""
+    if not os.path.isfile(netlist):
+        raise RuleError(f"cannot read the netlist {netlist}")
+    ports = None
+    with open(netlist) as stream:
+        for line in stream:
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.name.lower():
+                ports = [word.lower() for word in words[2:] if "=" not in word]
+                break
+    if not ports:
+        raise RuleError(f"{netlist} defines no subcircuit {cell.name} with ports")
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text.string.lower())
+    missing = [port for port in ports if port not in labels]
+    if missing:
+        raise RuleError(f"the layout's {cell.name} has no label for the ports {', '.join(missing)} "
+                        f"of {netlist}, so it is not the layout that was extracted")
+    progress(f"every port of {cell.name} in {netlist} is labelled in the layout")
+
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Measure LU.b and wide-metal spacing on a GDS.")
     ap.add_argument("gds", help="layout file (GDS)")
     ap.add_argument("--cell", help="top cell to check (default: the single top cell)")
+    ap.add_argument("--netlist", help="extracted netlist whose subcircuit must match the cell's ports")
     args = ap.parse_args(argv)
 
     t0 = time.time()
@@ -450,6 +474,8 @@ def main(argv=None):
         progress(f"reading {args.gds}")
         layout, cell = load(args.gds, args.cell)
         dbu = layout.dbu
+        if args.netlist:
+            check_ports(args.netlist, layout, cell)
         progress(f"top cell {cell.name}, database unit {dbu} um, "
                  f"bounding box {box_um(cell.bbox(), dbu)} um")
         metal_regions = {}

@@ -375,3 +375,44 @@ def test_several_tops_need_cell(tmp_path):
     refused(run(gds), "2 top cells")
     figures, _ = measure(gds, "--cell", "TOP")
     assert figures["lu_b_margin_um"] == pytest.approx(14.0, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Extracted netlist against the layout's port labels
+
+
+def labelled(path, names):
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell("TOP")
+    for index, name in enumerate(names):
+        cell.shapes(layout.layer(8, 25)).insert(db.DText(name, db.DTrans(-400.0 + index, -400.0)))
+        report(f"label {name} on Metal1")
+    layout.write(str(path))
+    return path
+
+
+def test_netlist_ports_labelled(tmp_path):
+    report("a netlist whose subcircuit ports are all labelled")
+    gds = labelled(draw(tmp_path / "ports.gds", TIE + nplus(5, 8) + M1_FAR), ["a", "b"])
+    netlist = tmp_path / "top.spice"
+    netlist.write_text("* extracted\n.subckt TOP a b\nR1 a b 1\n.ends\n")
+    figures, _ = measure(gds, "--netlist", str(netlist))
+    assert figures["lu_b_count"] == 0
+
+
+def test_netlist_port_missing_from_layout(tmp_path):
+    report("a netlist with a port that the layout does not label")
+    gds = labelled(draw(tmp_path / "ports.gds", TIE + nplus(5, 8) + M1_FAR), ["a"])
+    netlist = tmp_path / "top.spice"
+    netlist.write_text("* extracted\n.subckt TOP a b\nR1 a b 1\n.ends\n")
+    refused(run(gds, "--netlist", str(netlist)), "no label for the ports b")
+
+
+def test_netlist_without_the_cell(tmp_path):
+    report("a netlist of another cell, then a missing netlist")
+    gds = labelled(draw(tmp_path / "ports.gds", TIE + nplus(5, 8) + M1_FAR), ["a"])
+    netlist = tmp_path / "other.spice"
+    netlist.write_text("* extracted\n.subckt OTHER a\nR1 a 0 1\n.ends\n")
+    refused(run(gds, "--netlist", str(netlist)), "defines no subcircuit TOP")
+    refused(run(gds, "--netlist", str(tmp_path / "absent.spice")), "cannot read the netlist")
