@@ -298,7 +298,7 @@ rect metal3 35.5 238.2 301 239.4
 
 # Cascode divider: eight rsil in series below cb, two above, all 1 um wide
 set segment 0
-foreach length {35.075 35.075 35.075 35.075 35.075 35.075 35.075 35.075 31.9 31.9} {
+foreach length {34.9 34.9 34.9 34.9 34.9 34.9 34.9 34.9 32.25 32.25} {
     set x [expr {-40 + 3 * $segment}]
     set heads($segment) [resistor rsil xrd$segment $x 222 1 $length]
     incr segment
@@ -347,25 +347,25 @@ rect metal7 160 113 374 133
 rect metal7 362 113 374 246
 
 # Tuned load: tank cmim, split spoiler
-device cap_cmim xct 120 200 w 56 l 56 lmax 75 wmax 75
+device cap_cmim xct 120 200 w 44.6 l 44.6 lmax 75 wmax 75
 rect metal1 73.5 184 76 188.7
 stack 73.5 184 76 188.7 1 6
-rect metal6 73.5 184 95 188.7
-rect metal5 148.6 171.4 160 228.6
-stack 151 218 157 226 5 7
-rect metal7 150.5 217.5 157.5 246
-set spoiler [resistor rsil xrpar 170 195 2 31.5]
+rect metal6 73.5 184 100 188.7
+rect metal5 142.9 177.1 160 222.9
+stack 151 180 157 188 5 7
+rect metal7 150.5 179.5 157.5 246
+resistor rsil xrpar 170 195 2 31.7
 rect metal1 169.02 210.87 171.2 213.2
 stack 169.02 210.9 171.2 213.1 1 6
 rect metal1 169 177 171.2 179.13
 stack 169 177 171.2 179.2 1 7
 rect metal7 169 177 171.2 246
-resistor rsil xrser 195 200 20 2.4
-stack 193 201.4 197 203.5 1 6
-rect metal6 192 201.4 198 214
+resistor rsil xrser 195 200 18 8.25
+stack 193 204.3 197 206.4 1 6
+rect metal6 192 204.3 198 214
 rect metal6 140 209 $right 214
-stack 200 197.0 201.5 198.6 1 3
-rect metal3 200 197.0 $right 198.3
+stack 200 194.2 201.5 195.8 1 3
+rect metal3 200 194.2 $right 195.5
 
 # Rail switch, its pull-up and its nwell tie
 mos sg13_hv_pmos xmsw 300 228 20 0.45 50
@@ -401,7 +401,7 @@ rect metal7 -14.1 240 $right 246
 pin rfb metal3 $left 71.0 [expr {$left + 2}] 71.9
 pin emit metal6 48.5 0 68.6 2
 pin tank metal6 [expr {$right - 2}] 209 $right 214
-pin lld metal3 [expr {$right - 2}] 197.0 $right 198.3
+pin lld metal3 [expr {$right - 2}] 194.2 $right 195.5
 pin vcci metal7 [expr {$right - 2}] 240 $right 246
 pin sinkb metal2 $left 103.6 [expr {$left + 2}] 104.4
 pin ibias metal3 $left 148.3 [expr {$left + 2}] 149.4
