@@ -5,6 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise p1db iip3 dc function bias_loop noise_params
 CORNER ?= tt
+CROSSINGS := slow_cold_bcs fast_hot fast_hot_wcs slow_hot_bcs fast_cold_wcs
 
 .PHONY: all characterise test pytest signoff noise-params crossings clean
 
@@ -29,6 +30,10 @@ signoff:
 # Sizing bench and fit at one corner
 noise-params:
 	$(SIGNOFF) sim signoff/miyor.toml noise_params --corner $(CORNER) --samples 0
+
+# Shortest benches at the crossings, outside CI
+crossings:
+	tclsh scripts/crossings.tcl benches/crossings.toml $(CROSSINGS)
 
 clean:
 	rm -rf build
