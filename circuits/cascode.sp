@@ -10,8 +10,9 @@ x6 c cb e gnd npn13G2 Nx=10
 x7 c cb e gnd npn13G2 Nx=10
 
 * divider at 0.81 of the rail, 1 mA, which keeps the base stiff against its base current
-xrtop vcci cb gnd rsil w=0.5u l=31.9u
-xrbot cb gnd gnd rsil w=0.5u l=140.3u
+* 1 um wide, because rsil carries 2 mA per um and the divider draws most at fast_cold
+xrtop vcci cb gnd rsil w=1u l=64.5u
+xrbot cb gnd gnd rsil w=1u l=279.2u
 
 * base decoupling, 1.8 ohm at 2.44 GHz
 xcb1 cb gnd cap_cmim w=70u l=70u

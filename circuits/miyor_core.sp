@@ -6,7 +6,11 @@ xcas tank casc vcci gnd cascode
 xload tank lld vcci gnd tuned_load
 
 * wire loads
-xwb rfb gnd cparasitic c=20f
+* The rfb loads are the floorplan's estimate of the base bus along both rows of
+* the input array, to ground, to the emitter and to the cascode emitter net.
+xwb rfb gnd cparasitic c=80f
+xwbe rfb emit cparasitic c=15f
+xwbc rfb casc cparasitic c=15f
 xwe emit gnd cparasitic c=20f
 .ends miyor_core
 .include bias.sp

@@ -8,9 +8,9 @@ xct tank vcci cap_cmim w=45u l=45u
 * Weighted so a common sheet or temperature move of rsil leaves the gain at its
 * maximum. The series part is long, so its contacts, which follow temperature
 * but not the process corner, stay a small share of it.
-xrpar tank vcci gnd rsil w=2u l=31u
+xrpar tank vcci gnd rsil w=2u l=32.6u
 * wide for the cascode's DC current
-xrser tank lld gnd rsil w=18u l=8.5u
+xrser tank lld gnd rsil w=18u l=8u
 
 * rail decoupling beside the tank return, damped by the rail switch
 xcd1 vcci gnd cap_cmim w=70u l=70u
