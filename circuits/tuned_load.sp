@@ -1,16 +1,17 @@
 * MIYOR tuned load
 .subckt tuned_load tank lld vcci gnd
 * tank capacitance, resonant with Lload and the device capacitances at 2.44 GHz
-* Centred at tt, so the cmim corner detunes both band edges alike.
-xct tank vcci cap_cmim w=45u l=45u
+* Set so that slow_hot and slow_cold_bcs, detuned to either side, lose alike at
+* the band edges.
+xct tank vcci cap_cmim w=44.6u l=44.6u
 
 * split Q-spoiler: rsil across the tank and rsil in series with Lload
-* Weighted so a common sheet or temperature move of rsil leaves the gain at its
-* maximum. The series part is long, so its contacts, which follow temperature
-* but not the process corner, stay a small share of it.
-xrpar tank vcci gnd rsil w=2u l=32.6u
-* wide for the cascode's DC current
-xrser tank lld gnd rsil w=18u l=8u
+* The series part carries a little more of the loss, so a common sheet or
+* temperature move of rsil leaves the gain near its maximum.
+xrpar tank vcci gnd rsil w=2u l=31.7u
+* long, so its contacts, which follow temperature but not the process corner,
+* stay a small share of it
+xrser tank lld gnd rsil w=18u l=8.25u
 
 * rail decoupling beside the tank return, damped by the rail switch
 xcd1 vcci gnd cap_cmim w=70u l=70u
