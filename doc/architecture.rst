@@ -52,20 +52,26 @@ enable              bias.sp                EN drives a 10 um HV NMOS with a 60 k
                                            discharges through the divider, so no collector holds any voltage.
 input_stage         input_stage.sp         14 units of npn13G2 Nx=10 at 3.5 mA, mirror ratio 17.5. The unit
                                            count puts Re(Zopt) at 50 ohm at the mirror's current density.
-cascode             cascode.sp             7 units Nx=10, rsil divider at 0.81 of vcci (1 mA), 37 pF cmim base
+cascode             cascode.sp             7 units Nx=10, rsil divider at 0.81 of vcci (1 mA, 1 um wide), 37 pF
+                                           cmim base decoupling.
+tuned_load          tuned_load.sp          cmim tank, rsil across the tank and a long rsil in series with Lload
+                                           that carries a little more of the loss, so that rsil's corner and
+                                           temperature leave the gain near its maximum, and the 22 pF rail
                                            decoupling.
-tuned_load          tuned_load.sp          cmim tank, rsil across the tank and rsil in series with Lload of
-                                           about equal conductance, and the 22 pF rail decoupling.
 emitter_follower    emitter_follower.sp    4 units Nx=10 at 6 mA with an rsil base stopper. Sink of 24 units
                                            Nx=10 (ratio 30) with rsil ballast of the same 1.7 mV and an rppd of
                                            0.4 V in its collector. cmim output block, and a 30 k rhigh bleed that
                                            discharges the emitter with EN low.
-coils               coil.sp                ideal L with series R = 2 pi 2.44 GHz L / 10 (Lg, Le, Lload).
+coils               coil.sp                ideal L with series R = 2 pi 2.44 GHz L / 10 (Lg 5.1, Le 0.35 and
+                                           Lload 1.2 nH). Lload is large against the tank cmim, so the loaded Q
+                                           is about 2.
 macro               miyor.sp               DC block, Lg, miyor_core, Le, Lload and the follower.
 ==================  =====================  ====================================================================
 
 The drawn core (miyor_core) holds bias, input_stage, cascode and tuned_load.
-The coils and the follower stay schematic.
+The coils and the follower stay schematic. Until the core is drawn, its
+schematic carries the floorplan's estimate of the base bus on rfb: 80 fF to
+ground and 15 fF each to emit and to the cascode emitter net.
 
 Every npn13G2 runs at 25 uA per Nx in the mirror, so the mirror ratio is the
 area ratio. The reference's eight instances keep the kit's 10 % per-instance
@@ -74,8 +80,8 @@ area mismatch to about 3.5 % in the input and sink currents.
 Budgets
 -------
 
-The design column comes from the sparam, noise and dc benches at tt in
-``signoff run signoff/miyor.toml`` on the schematic netlists.
+The design column comes from the sparam, noise and dc benches at tt, run by
+``signoff sim signoff/miyor.toml BENCH --corner tt`` on the schematic netlists.
 
 =====================  ===============================  ============================================================
 Quantity               Limit                            Design at tt
@@ -83,8 +89,8 @@ Quantity               Limit                            Design at tt
 Supply current         36 mW at tt                      11.0 mA (26.3 mW): input 3.5, follower 6, divider 1.0,
                                                         helper 0.1, enable 0.04, bleed 0.05, IBIAS 0.2
 Noise figure           4.0 dB, 3.0 dB stretch at tt     1.6 dB; Lg loss (R = 8 ohm) is the largest share
-S21                    13 dB over 2.40 to 2.48 GHz      15.3 dB; stage gain about wT/(2 w Rs) times R_L
-S21 spread             3 dB                             2.0 dB over four corners and 16 mismatch samples
+S21                    13 dB over 2.40 to 2.48 GHz      15.6 dB; stage gain about wT/(2 w Rs) times R_L
+S21 spread             3 dB                             2.2 dB over five corners and 16 mismatch samples
 Rollett K, delta       K > 1, delta < 1                 K above 40, delta at most 0.96 at 100 MHz (both ports
                                                         blocked there)
 Vce, 2.5 V             1.5 V, both EN states            cascode (1 - 0.81) vcci + Vbe(cold); EN low: rail off

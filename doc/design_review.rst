@@ -190,3 +190,47 @@ was reviewed again by hand and single-device simulation.
      - Pull-up cut to 60 k. The enable NMOS was then widened to 10 um,
        because at 1.08 V it could not hold enb low at slow_hot.
      - function at every corner; the EN-low phase of dc.
+
+Crossings and the input node
+----------------------------
+
+The first cut's schematic was run at the crossings, and the plan for drawing
+the core was read against the netlists. These rows belong to that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At ss and -40 C with slow npn13G2 and fast resistors and capacitors,
+       S21 is 12.86 dB at 2.40 GHz, and the crossings span 3.6 dB. The
+       spoiler does not cancel the rsil corner, and the gain peaks above the
+       band.
+     - blocks s21 at a crossing
+     - Spoiler re-weighted with a long series rsil, Lload 1.2 nH with a
+       smaller tank cmim for a loaded Q near 2, gain peak and input
+       resonance centred. The crossing is kept as the corner slow_cold_bcs.
+     - Every row at slow_cold_bcs in CI; ``make crossings`` (13.73 dB there,
+       span 2.8 dB).
+   * - L4
+     - Wiring at the input base, 60 to 100 fF along the array's base bus,
+       uses up the S21 margin at slow_hot.
+     - likely miss of s21 at slow_hot
+     - The floorplan's estimate (80 fF to ground, 15 fF each to emit and
+       casc) is in the core's schematic, and Lg and the spoiler were
+       retuned with it.
+     - sparam at every corner with the estimate (13.73 dB at slow_hot and
+       slow_cold_bcs); then on the extracted core.
+   * - L5
+     - The cascode divider, 0.5 um of rsil, draws up to 1.5 mA at
+       fast_cold against 1.0 mA for its width.
+     - risk
+     - Both divider resistors 1 um wide and twice as long, at the same ratio
+       and current.
+     - None yet. The dc bench does not print resistor current, so the
+       width rests on the kit's limit and the divider current.

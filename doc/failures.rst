@@ -77,3 +77,40 @@ sank 265 uA, so part of IBIAS ran through the helper's base-emitter junction
 into the clamped bias line. Cause: the clamp's on-resistance of about 2.5 kohm
 at 2.25 V of gate drive. Fix: the pin clamp is 10 um wide, which holds the pin
 at 0.09 V (dc bench, EN-low phase, slow_hot).
+
+S21 under its row at the slow-cold crossing
+-------------------------------------------
+
+At ss and -40 C with wcs npn13G2 and bcs resistors and capacitors
+(slow_cold_bcs), the first cut gave 12.86 dB at 2.40 GHz. Two causes added to
+the slow transistors. The split spoiler did not cancel the rsil corner: the
+series rsil was short, so a third of it was contact resistance, which follows
+temperature but not the process corner, and the rsil corner alone still moved
+S21 at tt by -0.23 to +0.13 dB. And the gain peaked near 2.50 GHz with a loaded
+Q near 3, so bcs cmim moved the peak further up and the 2.40 GHz edge lost
+most. Fix: Lload from 0.8 to 1.2 nH with the tank cmim from 56 to 45 um square,
+which lowers the loaded Q to about 2 at the same load resistance and centres
+the peak; Lg from 5.3 to 5.5 nH, which centres the input resonance; and a long
+series rsil (18 by 8.5 um) that carries a little more of the loss than the one
+across the tank. The rsil corner alone then moved S21 at tt by -0.12 to
++0.02 dB, and the crossing gave 13.96 dB.
+
+Margin lost to the base-bus estimate
+------------------------------------
+
+The floorplan's estimate of the input base bus (80 fF from rfb to ground and
+15 fF each to the emitter and the cascode emitter net, in place of 20 fF) cost
+about 0.4 dB of S21 at every corner and moved the input resonance down. S21 at
+slow_hot fell to 13.33 dB and S11 there rose from -16.6 to -12.3 dB. Fix: Lg
+from 5.5 to 5.1 nH, and both spoilers a few percent lighter. The same
+capacitance moved Re(Zopt) at tt from 52.4 to 45.0 ohm, which is still open,
+because the input array has not been refitted for it.
+
+Mismatch run over the top of the window
+---------------------------------------
+
+After the spoilers were lightened, one of the 16 mismatch samples at tt gave
+16.08 dB at the top of the band, over the 16 dB that the spread goal counts
+from. Fix: the spoilers were made a little heavier again and the tank cmim set
+to 44.6 um, so that slow_hot and slow_cold_bcs, detuned to either side, lose
+alike at the band edges.

@@ -1,0 +1,107 @@
+Crossings
+=========
+
+The four corners of the specification move process, resistors, capacitors,
+supply and temperature together. The crossings pull them apart: slow
+transistors against fast passives and the reverse, and fast transistors hot at
+the low supply. Each block's shortest bench runs once at each crossing on the
+schematic, with no mismatch. The crossings are outside CI, except
+slow_cold_bcs, which is a corner of ``signoff/miyor.toml`` as well, so that
+every row holds there on every landing.
+
+=============  =======  ==========  =====================  ======  ======  ==========
+Crossing       Process  npn13G2     Resistors, capacitors  VCC     Temp    EN level
+=============  =======  ==========  =====================  ======  ======  ==========
+slow_cold_bcs  ss       wcs         bcs                    2.25 V  -40 C   1.08 V
+fast_hot       ff       bcs         bcs                    2.25 V  125 C   1.08 V
+fast_hot_wcs   ff       bcs         wcs                    2.25 V  125 C   1.08 V
+slow_hot_bcs   ss       wcs         bcs                    2.5 V   125 C   1.32 V
+fast_cold_wcs  ff       bcs         wcs                    2.5 V   -40 C   1.32 V
+=============  =======  ==========  =====================  ======  ======  ==========
+
+Running them
+------------
+
+You run the crossings from the project's root with::
+
+   make crossings
+
+It calls ``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0``
+for sparam, noise, dc and bias_loop at each crossing, then prints the table
+below, the commit that it ran on, and every row that signoff reported as
+missed. The dc figures are those at the crossing's own supply and temperature.
+It exits non-zero when a row is missed or a run gives no figures. A full pass
+takes about a minute.
+
+The configuration ``benches/crossings.toml`` includes ``signoff/miyor.toml``
+and adds the four crossings that CI does not run. It is kept out of
+``signoff/`` because CI runs every configuration there.
+
+First cut
+---------
+
+``make crossings`` on the schematic at commit e9e422d, whose circuits are the
+first cut:
+
+==============================  =============  ========  ============  ============  =============
+Figure                          slow_cold_bcs  fast_hot  fast_hot_wcs  slow_hot_bcs  fast_cold_wcs
+==============================  =============  ========  ============  ============  =============
+S21 min, 2.40-2.48 GHz (dB)     **12.863**     14.601    15.724        13.405        16.348
+S21 max, 2.40-2.48 GHz (dB)     13.464         15.352    15.908        14.03         **16.479**
+S11 max, 2.40-2.48 GHz (dB)     -18.76         -15.122   -15.735       -20.688       -14.581
+Rollett K min                   56.316         85.619    105.46        104.18        81.588
+Rollett delta max               0.93688        0.92859   0.92199       0.90836       0.94346
+NF at 2.44 GHz (dB)             1.4666         2.1719    2.0145        2.5579        1.1101
+Vce max, EN high (V)            1.2927         1.0634    1.0667        1.2142        1.2863
+Vce max, EN low (V)             0.54797        0.78581   0.82781       0.82222       0.76665
+Input current / ratio           0.97796        1.01      1.0275        1.0299        1.0065
+Sink current / ratio            0.99381        0.99645   0.99843       1.013         1.0334
+Supply power (mW)               20.049         31.008    30.634        35.486        22.472
+Bias loop margin (deg)          77.44          69.9      72.82         72.87         79.75
+==============================  =============  ========  ============  ============  =============
+
+Two rows were missed. S21 at slow_cold_bcs was 12.86 dB against the 13 dB
+floor. At fast_cold_wcs the top of the band reached 16.48 dB, over the 16 dB
+bound of the stretch row s21_top, so the crossings spanned 3.6 dB. The cause
+and the fix are in ``doc/failures.rst``.
+
+After the mend
+--------------
+
+``make crossings`` on the schematic at commit ea69633. The load is re-weighted
+and centred, Lload is 1.2 nH, and the core carries the floorplan's estimate of
+the base bus on rfb:
+
+==============================  =============  ========  ============  ============  =============
+Figure                          slow_cold_bcs  fast_hot  fast_hot_wcs  slow_hot_bcs  fast_cold_wcs
+==============================  =============  ========  ============  ============  =============
+S21 min, 2.40-2.48 GHz (dB)     13.727         15.528    15.615        14.259        16.479
+S21 max, 2.40-2.48 GHz (dB)     13.994         15.88     15.767        14.498        **16.551**
+S11 max, 2.40-2.48 GHz (dB)     -14.955        -15.8     -16.419       -16.253       -15.525
+Rollett K min                   44.783         64.536    74.6          81.404        57.277
+Rollett delta max               0.93766        0.92963   0.92277       0.90976       0.9439
+NF at 2.44 GHz (dB)             1.4159         2.0826    2.0069        2.4641        1.0976
+Vce max, EN high (V)            1.2927         1.0644    1.0662        1.2153        1.2799
+Vce max, EN low (V)             0.55076        0.80049   0.8448        0.83534       0.78358
+Input current / ratio           0.97798        1.0101    1.0275        1.0301        1.0065
+Sink current / ratio            0.99367        0.99607   0.99816       1.0118        1.0315
+Supply power (mW)               20.022         30.985    30.613        35.444        22.419
+Bias loop margin (deg)          77.44          69.92     72.83         72.89         79.75
+==============================  =============  ========  ============  ============  =============
+
+Every binding row holds at every crossing. The crossings now span 2.8 dB.
+Before the base-bus estimate was added (commit 3a6aab7), slow_cold_bcs gave
+13.96 dB.
+
+Open at the crossings
+---------------------
+
+At fast_cold_wcs the top of the band is 16.55 dB, over the 16 dB bound of the
+stretch row s21_top. That row gates nothing, and the crossing is not a corner
+of CI. The excess comes from the fast npn13G2 at -40 C, which the load cannot
+take out without costing the same at slow_hot, the lowest corner.
+
+Note that the resistor corner still moves S21 at tt by -0.28 to +0.14 dB. The
+rsil part of it is -0.13 to +0.03 dB. The rest comes from the bias block,
+where the rppd and rhigh corners each move the input current and S21 by about
+0.07 dB.
