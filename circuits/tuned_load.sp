@@ -1,11 +1,17 @@
 * MIYOR tuned load
 .subckt tuned_load tank lld vcci gnd
 * tank capacitance, resonant with Lload and the device capacitances at 2.44 GHz
-xct tank vcci cap_cmim w=56u l=56u
+* Set so that slow_hot and slow_cold_bcs, detuned to either side, lose alike at
+* the band edges.
+xct tank vcci cap_cmim w=44.6u l=44.6u
 
-* split Q-spoiler: rsil across and rsil in series with Lload, equal conductance
-xrpar tank vcci gnd rsil w=2u l=31.5u
-xrser tank lld gnd rsil w=20u l=2.4u
+* split Q-spoiler: rsil across the tank and rsil in series with Lload
+* The series part carries a little more of the loss, so a common sheet or
+* temperature move of rsil leaves the gain near its maximum.
+xrpar tank vcci gnd rsil w=2u l=31.7u
+* long, so its contacts, which follow temperature but not the process corner,
+* stay a small share of it
+xrser tank lld gnd rsil w=18u l=8.25u
 
 * rail decoupling beside the tank return, damped by the rail switch
 xcd1 vcci gnd cap_cmim w=70u l=70u
