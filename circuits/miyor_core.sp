@@ -4,7 +4,6 @@ xbias ibias rfb sinkb vcci en vcc gnd bias
 xin casc rfb emit gnd input_stage
 xcas tank casc vcci gnd cascode
 xload tank lld vcci gnd tuned_load
-
 .ends miyor_core
 .include bias.sp
 .include input_stage.sp
