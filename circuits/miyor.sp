@@ -3,8 +3,8 @@
 * match: DC block and Lg, tuned on the core
 * 5.4 pF: -j12 ohm in band, and 19 ns against the 3.5 k feed
 xcdc rfin m1 cap_cmim w=60u l=60u
-* cancels the input reactance, centred at 2.44 GHz at tt
-xlg m1 rfb coil l=5.1n
+* cancels the input reactance of the extracted core, set for the least worst-corner S11
+xlg m1 rfb coil l=5.3n
 
 xcore rfb emit tank lld vcci sinkb ibias en vcc gnd miyor_core
 * wT Le plus rb puts Re(Zin) near 50 ohm
