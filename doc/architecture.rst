@@ -45,7 +45,9 @@ bias                bias.sp                Reference of eight npn13G2 Nx=1 (25 u
                                            reference Vce below 1.5 V at -40 C, helper npn13G2 bled by 100 uA of
                                            rppd with its collector fed through a diode-connected npn13G2,
                                            ratio-scaled rhigh base resistors, and a split input feed (0.5 k to a
-                                           decoupled midpoint, 3.5 k to the base), 4 um wide for matching.
+                                           decoupled midpoint, 3.5 k to the base), 4 um wide for matching. The
+                                           ballasts are 1.2 um of rppd, sized for Le's 0.54 ohm plus the drawn
+                                           emitter path's 0.085 ohm.
 enable              bias.sp                EN drives a 10 um HV NMOS with a 60 k rhigh pull-up (enb). enb gates the HV
                                            PMOS rail switch (VCC to vcci, about 6 ohm) and two HV NMOS clamps,
                                            on the IBIAS pin and on the bias line. With EN low the rail vcci
@@ -62,26 +64,73 @@ emitter_follower    emitter_follower.sp    4 units Nx=10 at 6 mA with an rsil ba
                                            Nx=10 (ratio 30) with rsil ballast of the same 1.7 mV and an rppd of
                                            0.4 V in its collector. cmim output block, and a 30 k rhigh bleed that
                                            discharges the emitter with EN low.
-coils               coil.sp                ideal L with series R = 2 pi 2.44 GHz L / 10 (Lg 5.1, Le 0.35 and
+coils               coil.sp                ideal L with series R = 2 pi 2.44 GHz L / 10 (Lg 5.3, Le 0.35 and
                                            Lload 1.2 nH). Lload is large against the tank cmim, so the loaded Q
                                            is about 2.
 macro               miyor.sp               DC block, Lg, miyor_core, Le, Lload and the follower.
 ==================  =====================  ====================================================================
 
-The drawn core (miyor_core) holds bias, input_stage, cascode and tuned_load.
-The coils and the follower stay schematic. Until the core is drawn, its
-schematic carries the floorplan's estimate of the base bus on rfb: 80 fF to
-ground and 15 fF each to emit and to the cascode emitter net.
+The drawn core (miyor_core) holds bias, input_stage, cascode and tuned_load,
+and every bench simulates it from its extracted layout. The coils and the
+follower stay schematic. Before the core was drawn, its schematic carried the
+floorplan's estimate of the base bus on rfb (80 fF to ground, 15 fF each to
+emit and casc), and the match was first tuned with it. The extraction gives
+69 fF on rfb in all, and Lg was set again on the extracted core.
 
 Every npn13G2 runs at 25 uA per Nx in the mirror, so the mirror ratio is the
 area ratio. The reference's eight instances keep the kit's 10 % per-instance
 area mismatch to about 3.5 % in the input and sink currents.
 
+Floorplan
+---------
+
+``layout/miyor_core.tcl`` places the core in Magic in batch, and ``make
+layout`` runs it in ``build/layout``. The npn13G2 units are KLayout's PCells
+of the kit, written to GDS by ``layout/kit_cells.py`` and read into Magic with
+``gds readonly true``. The resistors, cap_cmim and HV MOS come from Magic's
+device generators, and ``layout/kit_cells.py`` adds the EXTBlock and nSD layers
+that Magic leaves out of rppd and rhigh.
+
+- One column of Nx=10 units: a dummy, the 14 input units, a dummy, the 7
+  cascode units directly above them, and a dummy. Every dummy has all its
+  terminals on gnd.
+- Beside the input rows, a column of 16 Nx=1 units: the eight reference units
+  on rows 1, 3, 5, 7, 8, 10, 12 and 14, whose centroid is the array's, and
+  dummies between them. Each reference emitter has its own rppd ballast beside
+  it.
+- The input bases join a metal1 bus on the array's left side, fed at its
+  middle from the split feed. refb runs on the far side of the reference
+  column. The input collectors and the cascode emitters share a bus on the
+  right, and the cascode collectors a tank bus beside it.
+- The emitters rise through stacked plates from Metal3 to TopMetal1 over the
+  input rows, and TopMetal1 runs down to the emit port at the bottom edge.
+- Tank cmim, both spoilers and the rail switch lie to the right of the
+  cascode rows; the five cb and three vcci cmims stand on one gnd plate of
+  Metal5 below them, joined by TopMetal2 straps.
+- A substrate ring surrounds the core, and vertical ties run beside the array,
+  the reference column and the enable clamps.
+
+========  =========  =====================================
+Port      Edge       Layer
+========  =========  =====================================
+rfb       left       Metal3
+emit      bottom     TopMetal1
+tank      right      TopMetal1
+lld       right      Metal3
+vcci      right      TopMetal2
+sinkb     left       Metal2
+ibias     left       Metal3
+en        left       Metal3
+vcc       top        Metal4
+gnd       bottom     Metal1, on the substrate ring
+========  =========  =====================================
+
 Budgets
 -------
 
-The design column comes from the sparam, noise and dc benches at tt, run by
-``signoff sim signoff/miyor.toml BENCH --corner tt`` on the schematic netlists.
+The design column comes from the sparam, noise and dc benches at tt in the
+whole ``signoff run signoff/miyor.toml`` of this revision, with the core
+extracted.
 
 =====================  ===============================  ============================================================
 Quantity               Limit                            Design at tt
@@ -89,9 +138,10 @@ Quantity               Limit                            Design at tt
 Supply current         36 mW at tt                      11.0 mA (26.3 mW): input 3.5, follower 6, divider 1.0,
                                                         helper 0.1, enable 0.04, bleed 0.05, IBIAS 0.2
 Noise figure           4.0 dB, 3.0 dB stretch at tt     1.6 dB; Lg loss (R = 8 ohm) is the largest share
-S21                    13 dB over 2.40 to 2.48 GHz      15.6 dB; stage gain about wT/(2 w Rs) times R_L
-S21 spread             3 dB                             2.2 dB over five corners and 16 mismatch samples
-Rollett K, delta       K > 1, delta < 1                 K above 40, delta at most 0.96 at 100 MHz (both ports
+S21                    13 dB over 2.40 to 2.48 GHz      15.8 dB; stage gain about wT/(2 w Rs) times R_L
+S21 spread             3 dB                             2.3 dB over five corners and 16 mismatch samples
+Emitter path           none                             0.085 ohm from the emit port to the units, in the ballast
+Rollett K, delta       K > 1, delta < 1                 K above 40, delta at most 0.95 at 100 MHz (both ports
                                                         blocked there)
 Vce, 2.5 V             1.5 V, both EN states            cascode (1 - 0.81) vcci + Vbe(cold); EN low: rail off
 =====================  ===============================  ============================================================
@@ -106,7 +156,9 @@ bench. The VCC pin carries 1 nH in sparam, noise, p1db, iip3 and function.
 dc and bias_loop are command benches. Each reads the netlist that signoff
 simulates (``$SIGNOFF_NETLIST``), the schematic or the flat extracted core, and
 finds its devices and nets there, so both run unchanged once the core is drawn.
-The follower's schematic is included only where that netlist lacks it.
+The follower's schematic is included only where that netlist lacks it. On the
+extracted core dc finds 59 active npn13G2 and 38 dummies (a dummy Nx=10 unit
+extracts as ten).
 
 dc sorts every npn13G2 of the macro into a block by its nets. A unit with every
 terminal on ground is a dummy: it is counted (``npn_dummy_count``) and not

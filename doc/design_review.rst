@@ -5,8 +5,9 @@ The plan was reviewed before any circuit existed, and again after it changed,
 by reviewers who had only the specification and the plan. Each row below is a
 failing case that a reviewer showed, with its fix and the test or run that
 covers it. No limit was eased for any of them. Figures quoted here come from
-``signoff run signoff/miyor.toml`` and ``signoff sim`` of the named bench on
-the schematic netlists.
+``signoff run signoff/miyor.toml`` and ``signoff sim`` of the named bench, on
+the schematic netlists up to the crossings and on the extracted core (with the
+follower's schematic) in the layout rows.
 
 First review of the plan
 ------------------------
@@ -191,11 +192,11 @@ was reviewed again by hand and single-device simulation.
        because at 1.08 V it could not hold enb low at slow_hot.
      - function at every corner; the EN-low phase of dc.
 
-Crossings and the input node
-----------------------------
+Crossings
+---------
 
-The first cut's schematic was run at the crossings, and the plan for drawing
-the core was read against the netlists. These rows belong to that work.
+The first cut's schematic was run at the crossings before the core was drawn.
+One row failed there.
 
 .. list-table::
    :header-rows: 1
@@ -217,20 +218,77 @@ the core was read against the netlists. These rows belong to that work.
        resonance centred. The crossing is kept as the corner slow_cold_bcs.
      - Every row at slow_cold_bcs in CI; ``make crossings`` (13.73 dB there,
        span 2.8 dB).
+
+Review of the layout plan
+-------------------------
+
+The plan for drawing and extracting the core was reviewed against the
+netlists as built, before any layout existed. Each row below was then checked
+on the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - CI's virtual environment had no klayout module, ``make test`` built no
+       GDS, and a layout fault without a build step would leave the clean GDS
+       in place, so DRC, LVS and the extracted rows could not run in CI.
+     - blocks drc, lvs, pex and every extracted row
+     - ``.ci/run`` installs klayout in its environment, ``make test`` runs
+       ``make layout`` before signoff, the layout writes by relative paths,
+       and the layout fault carries ``build = "make layout"``.
+     - ``.ci/run`` on a fresh clone with an empty HOME; the fault
+       layout_stack_crowds_tie is caught in ``signoff run
+       signoff/miyor_core.toml``.
+   * - L2
+     - The dc and bias_loop benches named inner nets of the hierarchical
+       schematic, which a flat extraction renames (xbias.refc becomes
+       xbias_refc), and read the array's dummies as missing devices.
+     - blocks vce, power, bias_loop and the own dc rows
+     - dc derives its npn13G2 list and its probes from the simulated
+       netlist and counts dummies apart. bias_loop rewrites the helper's
+       line in a copy of the simulated netlist and fails unless exactly one
+       line matches.
+     - dc and bias_loop at the five corners on the extracted core (59 active
+       npn13G2 and 38 dummies found; bias loop 73.5 to 77.9 degrees).
+   * - L3
+     - Extraction is capacitance only, so emitter wiring would add to Le's
+       DC drop against the reference ballast unseen, about 0.7 dB of S21 at
+       slow_hot for 0.5 ohm.
+     - likely miss of s21 in silicon
+     - The emitter is collected by stacked plates up to TopMetal1 and
+       tapped at the bottom edge. The layout script computes the path from
+       the drawn geometry and prints it (0.085 ohm). The reference ballasts
+       are 1.2 um long instead of 1 um, sized for the coil's 0.54 ohm plus
+       that path.
+     - The layout script's printed figure in ``build/layout/magic.log``.
+       Because the wire is absent from the extraction, in_ratio on the
+       extracted core reads about 2 % high (1.03 at tt), which the wire
+       would take back in silicon.
    * - L4
      - Wiring at the input base, 60 to 100 fF along the array's base bus,
        uses up the S21 margin at slow_hot.
      - likely miss of s21 at slow_hot
-     - The floorplan's estimate (80 fF to ground, 15 fF each to emit and
-       casc) is in the core's schematic, and Lg and the spoiler were
-       retuned with it.
-     - sparam at every corner with the estimate (13.73 dB at slow_hot and
-       slow_cold_bcs); then on the extracted core.
+     - Before drawing, the floorplan's estimate (80 fF to ground, 15 fF each
+       to emit and casc) was put in the core's schematic and Lg and the
+       spoiler were retuned with it. The base bus is fed at the middle of
+       the array, and refb runs on the far side of the reference column.
+       Extracted, rfb carries 69 fF in all, and Lg was set again on the
+       extracted core (5.3 nH).
+     - sparam at every corner, first with the estimate (13.73 dB at
+       slow_hot), then on the extracted core (13.81 dB at slow_hot, S11 at
+       most -15.7 dB).
    * - L5
      - The cascode divider, 0.5 um of rsil, draws up to 1.5 mA at
        fast_cold against 1.0 mA for its width.
      - risk
      - Both divider resistors 1 um wide and twice as long, at the same ratio
-       and current.
-     - None yet. The dc bench does not print resistor current, so the
-       width rests on the kit's limit and the divider current.
+       and current, drawn as ten 1 um segments in series.
+     - The own row resistor_current, from the dc bench at every corner
+       (highest ratio 0.73 at fast_cold on the extracted core).

@@ -17,82 +17,125 @@ RFIN --||-- Lg --+-- rfb --- input_stage --- cascode ---+--- tank --------------
 ```
 
 The circuits are hand-written SPICE under `circuits/`, one block a file. The
-drawn core will hold the bias, input stage, cascode and tuned load. The coils
-(a Q = 10 lumped model) and the follower stay schematic. `doc/architecture.rst`
-describes the blocks and budgets, `doc/design_review.rst` the faults found in
-the plan and what covers each, and `doc/failures.rst` the design failures met
-so far.
+drawn core (bias, input stage, cascode and tuned load) is placed in Magic by
+`layout/miyor_core.tcl`, and every row is simulated with that core extracted.
+The coils (a Q = 10 lumped model) and the follower stay schematic.
+`doc/architecture.rst` describes the blocks, budgets and floorplan,
+`doc/design_review.rst` the faults found in the plan and what covers each,
+`doc/crossings.rst` the crossings, and `doc/failures.rst` the design failures
+met so far.
 
 ## Results
 
-The figures below come from `signoff sim signoff/miyor.toml BENCH --corner C`,
-bench by bench, on the schematic netlists (no layout is drawn yet). They cover
-the four corners of the locked limits (tt at 2.4 V and 27 C; slow_hot, ss at
-2.25 V and 125 C; slow_cold, ss at 2.25 V and -40 C; fast_cold, ff at 2.5 V and
--40 C), the project's fifth corner slow_cold_bcs (ss at 2.25 V and -40 C with
-wcs npn13G2 and bcs resistors and capacitors) and, where a row asks, 16
-mismatch samples at tt. sparam, noise, dc, bias_loop and p1db ran at all five
-corners, function at tt, slow_hot and slow_cold_bcs, and iip3 at tt. A whole
-`signoff run` leaves its table in `build/signoff/miyor/spec/table.md`.
+The extracted columns come from one whole `signoff run signoff/miyor.toml` of
+this revision: the core from its extracted layout, the follower and the match
+from their schematics. It covers the four corners of the locked limits (tt at
+2.4 V and 27 C; slow_hot, ss at 2.25 V and 125 C; slow_cold, ss at 2.25 V and
+-40 C; fast_cold, ff at 2.5 V and -40 C), the project's fifth corner
+slow_cold_bcs (ss at 2.25 V and -40 C with wcs npn13G2 and bcs resistors and
+capacitors) and, where a row asks, 16 mismatch samples at tt. signoff's table
+calls these rows "met on the schematic" because the follower has no layout.
+The schematic column is the worst corner of `signoff sim` bench by bench at
+commit ea69633, the last before drawing, whose core carried the floorplan's
+estimate of the base bus and Lg was 5.1 nH.
 
-| Row | Limit | tt | Worst corner | Source |
+| Row | Limit | Extracted, tt | Extracted, worst corner | Schematic, worst corner |
 |---|---|---|---|---|
-| Noise figure, 2.44 GHz, match included | at most 4.0 dB | 1.59 dB | 2.49 dB (slow_hot) | schematic |
-| Noise figure at tt (stretch) | at most 3.0 dB | 1.59 dB | | schematic |
-| S21, 2.40 to 2.48 GHz | at least 13 dB | 15.58 dB | 13.73 dB (slow_cold_bcs, slow_hot) | schematic |
-| S21, mismatch run | at least 13 dB | | 15.38 dB (sample 3) | schematic |
-| S21 spread (goal) | at most 3 dB | | 2.21 dB | schematic |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -17.33 dB | -13.80 dB (slow_cold) | schematic |
-| Rollett K, 0.1 to 20 GHz | above 1 | 65 | 45 (slow_cold_bcs) | schematic |
-| Rollett delta, 0.1 to 20 GHz | below 1 | 0.933 | 0.950 (fast_cold) | schematic |
-| Bias loop phase margin | at least 45 deg | 76.2 deg | 75.9 deg (slow_hot) | schematic |
-| Input P1dB | at least -22 dBm | -18.54 dBm | -20.63 dBm (slow_cold) | schematic |
-| IIP3 (stretch, tt) | at least -10 dBm | -9.03 dBm | | schematic |
-| Supply power (tt) | at most 36 mW | 26.3 mW | | schematic |
-| Highest Vce, 2.5 V, EN high or low | at most 1.5 V | 1.28 V | 1.30 V (fast_cold, -40 C) | schematic |
-| Whole macro, power-up and enable | at least 13 dB | 15.67 dB | 13.80 dB (slow_hot) | schematic |
-| Highest Vce with EN low, 2.5 V (own row) | at most 1.5 V | | 0.97 V (fast_cold, 125 C) | schematic |
-| VCC less the IBIAS pin voltage (own row) | at least 0.35 V | 0.84 V | 0.54 V (slow_cold) | schematic |
+| Noise figure, 2.44 GHz, match included | at most 4.0 dB | 1.59 dB | 2.50 dB (slow_hot) | 2.49 dB |
+| Noise figure at tt (stretch) | at most 3.0 dB | 1.59 dB | | 1.59 dB |
+| S21, 2.40 to 2.48 GHz | at least 13 dB | 15.78 dB | 13.81 dB (slow_hot) | 13.73 dB |
+| S21, mismatch run | at least 13 dB | | 15.58 dB (sample 16) | 15.38 dB |
+| S21 spread (goal) | at most 3 dB | | 2.26 dB | 2.21 dB |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -20.82 dB | -15.74 dB (fast_cold) | -13.80 dB |
+| Rollett K, 0.1 to 20 GHz | above 1 | 68 | 47 (slow_cold_bcs) | 45 |
+| Rollett delta, 0.1 to 20 GHz | below 1 | 0.932 | 0.949 (fast_cold) | 0.950 |
+| Bias loop phase margin | at least 45 deg | 73.5 deg | 73.5 deg (tt) | 75.9 deg |
+| Input P1dB | at least -22 dBm | -18.63 dBm | -20.71 dBm (slow_cold) | -20.63 dBm |
+| IIP3 (stretch, tt) | at least -10 dBm | -8.59 dBm | | -9.03 dBm |
+| Supply power (tt) | at most 36 mW | 26.3 mW | | 26.3 mW |
+| Highest Vce, 2.5 V, EN high or low | at most 1.5 V | 1.28 V | 1.30 V (fast_cold, -40 C) | 1.30 V |
+| Whole macro, power-up and enable | at least 13 dB | 15.83 dB | 13.90 dB (slow_hot) | 13.80 dB |
+| Highest Vce with EN low, 2.5 V (own row) | at most 1.5 V | 1.23 V | 1.28 V (fast_cold, 125 C) | 0.97 V |
+| VCC less the IBIAS pin voltage (own row) | at least 0.35 V | 0.84 V | 0.54 V (slow_cold) | 0.54 V |
+| Resistor current against the kit's limit (own row) | at most 1 | 0.51 | 0.73 (fast_cold) | not measured |
 | Model against S21 | at most 0.5 dB | | not built | |
 
-What is not built yet stands in `signoff/pending`, which CI prints: the
-real-number model, the drawn and extracted core and the remaining planted
-faults. The crossings, run outside CI, are in `doc/crossings.rst`.
+The stretch bound on the top of the band, 16 dB, is missed by the mismatch
+run at tt (16.07 dB in sample 12), which gates nothing and leaves the spread
+goal met. With EN low the extracted core holds its collectors higher than the
+schematic did (1.28 V against 0.97 V), because its rail decoupling and wiring
+discharge more slowly in the bench's 8 us disabled phase; the row is still met.
+
+### Drawn core
+
+`make layout` writes `build/layout/miyor_core.gds`, drawn in Magic from the
+kit's device generators and KLayout's npn13G2 PCells. `signoff run
+signoff/miyor_core.toml` holds it to zero DRC errors, an LVS match, the macro's
+S21 with the core extracted, and the project's own measurement of LU.b and the
+wide-metal spacings (`scripts/layout_rules.py`), and catches the planted
+layout fault.
+
+| Figure | Value | Source |
+|---|---|---|
+| Core size | 486 x 261 um (0.127 mm2) | layout |
+| Wiring capacitance, all nets | 996 fF, of which rfb 69 fF, emit 103 fF, tank 92 fF | extraction |
+| Emitter path, tap to units | 0.085 ohm | layout script, from the drawn geometry |
+| LU.b, least margin | 11.3 um | `scripts/layout_rules.py` |
+| Wide-metal spacing, least margin | Metal1 0.18 um, Metal2 to 5 0.06 um | `scripts/layout_rules.py` |
+
+![Drawn core](doc/layout.png)
+
+The match was set again on the extracted core with `signoff sim` of sparam at
+every corner. Lg was swept from 4.8 to 5.4 nH: it moves S21 by under 0.1 dB,
+and 5.3 nH gives the least worst-corner S11 (-15.7 dB at fast_cold and
+slow_hot, against -14.3 dB at the schematic's 5.1 nH). A smaller Le (0.32 nH)
+would add 0.2 dB of S21 at the slow corners, but at the cost of 1.5 dB of S11,
+the fast corner's top of the band and the ballast's match to Le, so Le stays at
+0.35 nH. The tank cmim and the DC block keep their schematic values, since
+S21 holds at least 0.8 dB of margin at every corner with them.
 
 ### Noise parameters
 
 `make noise-params` runs the core with Le, the load and the follower from
 eight source impedances and fits F = Fmin + (Rn/Gs)|Ys - Yopt|^2
-(`measure/noise_params.py`). At tt on the schematic, with the estimated base
-bus on rfb:
+(`measure/noise_params.py`). At tt with the core extracted:
 
 | Figure | Fit | ngspice .sp noise analysis |
 |---|---|---|
-| Zopt | 45.0 + j57.0 ohm | 45.0 + j57.0 ohm |
-| NFmin | 0.91 dB | 0.88 dB |
-| Rn | 10.1 ohm | 9.7 ohm |
-| gn | 1.91 mS | |
-| Zcorr | 15.7 - j57.0 ohm | |
-| Correlation | 0.216 - j0.784 | |
-
-The array was sized without the base-bus estimate, when Re(Zopt) was 52.4 ohm.
-The estimate's 110 fF at the base moves it to 45 ohm, and the array has not
-been refitted for it.
+| Zopt | 49.0 + j58.0 ohm | 49.0 + j58.0 ohm |
+| NFmin | 0.90 dB | 0.87 dB |
+| Rn | 10.0 ohm | 9.7 ohm |
+| gn | 1.73 mS | |
+| Zcorr | 17.1 - j58.0 ohm | |
+| Correlation | 0.226 - j0.764 | |
 
 The fit refers the source to 290 K, while ngspice's analysis takes the source
-at the circuit's 27 C, which accounts for the small gap in NFmin and Rn.
+at the circuit's 27 C, which accounts for the small gap in NFmin and Rn. The
+floorplan's estimate of the base bus (110 fF) had moved Re(Zopt) to 45 ohm on
+the schematic; the extracted bus carries 69 fF, and Re(Zopt) is back at 49 ohm
+without refitting the array.
 
 ### Run times
 
-Wall times of the long benches from `signoff sim signoff/miyor.toml BENCH
---corner tt` on the schematic, one ngspice thread each: p1db 100 s, iip3 33 s,
-function 27 s. A whole `signoff run` takes about
-2 minutes on 8 cores.
+Wall times of the benches from `signoff sim signoff/miyor.toml BENCH --corner
+tt --samples 0`, one ngspice thread each:
+
+| Bench | Schematic (before drawing) | Extracted core |
+|---|---|---|
+| p1db | 100 s | 201 s |
+| iip3 | 33 s | 64 s |
+| function | 27 s | 55 s |
+| dc (three temperatures at 2.5 V and the corner, in parallel) | | 11 s |
+| sparam | | 5 s |
+
+The spec group of a whole `signoff run signoff/miyor.toml` took 243 s on
+8 cores with the core extracted, and `signoff run signoff/miyor_core.toml`
+about 50 s. CI_TIME_PLACEHOLDER
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Tcl, Python 3 with
-numpy and pytest, and `signoff`, the project's sign-off command, which is
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, Tcl, Python 3
+with numpy, pytest and the klayout module, and `signoff`, the project's sign-off command, which is
 installed on the machine (read `signoff help`). The last line of a
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failure stands in `signoff/pending`.
@@ -100,8 +143,10 @@ OPEN means that every failure stands in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | Characterises every bench at tt and prints the table of figures. |
-| `make test` | The test command: runs the unit tests, then `signoff run` whole on every configuration in `signoff/`. |
+| `make test` | The test command: runs the unit tests, draws the core, then runs `signoff run` whole on every configuration in `signoff/`. |
 | `make noise-params` | Runs the sizing bench and the fit at tt (`CORNER=...` for another). |
+| `make layout` | Draws the core in Magic and writes `build/layout/miyor_core.gds`. |
+| `make plots` | Redraws `doc/layout.png` from the GDS. |
 | `make crossings` | Runs the shortest benches at the crossings, outside CI, and prints their table (`doc/crossings.rst`). |
 
 `.ci/run` installs what it uses and calls `make test`.
