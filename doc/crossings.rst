@@ -93,11 +93,40 @@ Every binding row holds at every crossing. The crossings now span 2.8 dB.
 Before the base-bus estimate was added (commit 3a6aab7), slow_cold_bcs gave
 13.96 dB.
 
+On the extracted core
+---------------------
+
+``make crossings`` at commit b81343f, with the core simulated from its
+extracted layout and Lg set again on it (5.3 nH):
+
+==============================  ==============  ==============  ==============  ==============  ==============
+Figure                          slow_cold_bcs   fast_hot        fast_hot_wcs    slow_hot_bcs    fast_cold_wcs
+==============================  ==============  ==============  ==============  ==============  ==============
+S21 min, 2.40-2.48 GHz (dB)     13.947          15.742          15.721          14.443          16.617
+S21 max, 2.40-2.48 GHz (dB)     14.175          16.056          15.908          14.639          16.732
+S11 max, 2.40-2.48 GHz (dB)     -16.372         -17.224         -17.915         -17.602         -16.567
+Rollett K min                   46.86           65.276          77.189          82.823          60.539
+Rollett delta max               0.93726         0.92908         0.92213         0.909           0.94362
+NF at 2.44 GHz (dB)             1.422           2.1001          2.0175          2.483           1.1032
+Vce max, EN high (V)            1.2927          1.0685          1.069           1.2199          1.2758
+Vce max, EN low (V)             0.74661         1.0962          1.1222          1.1505          1.0889
+Input current / ratio           0.98323         1.0167          1.0345          1.0352          1.015
+Sink current / ratio            0.99894         1.002           1.0044          1.0155          1.0389
+Supply power (mW)               20.006          31.098          30.76           35.501          22.489
+Bias loop margin (deg)          74.65           66.75           70.53           69.85           77.25
+==============================  ==============  ==============  ==============  ==============  ==============
+
+Every binding row still holds at every crossing, and the crossings span
+2.8 dB. With EN low the collectors sit higher than on the schematic (up to
+1.15 V), because the extracted rail and its decoupling discharge more slowly
+in the dc bench's disabled phase; the own row vce_disabled holds them to
+1.5 V.
+
 Open at the crossings
 ---------------------
 
-At fast_cold_wcs the top of the band is 16.55 dB, over the 16 dB bound of the
-stretch row s21_top. That row gates nothing, and the crossing is not a corner
+At fast_cold_wcs the top of the band is 16.73 dB on the extracted core, and
+16.06 dB at fast_hot, over the 16 dB bound of the stretch row s21_top. That row gates nothing, and the crossing is not a corner
 of CI. The excess comes from the fast npn13G2 at -40 C, which the load cannot
 take out without costing the same at slow_hot, the lowest corner.
 

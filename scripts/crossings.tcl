@@ -31,6 +31,7 @@ foreach figure $figures {
 
 set broken {}
 set missed {}
+set schematic {}
 array set value {}
 
 # Run each bench once at each crossing
@@ -57,6 +58,16 @@ foreach corner $corners {
             }
         }
 
+        # Note which cells ran from their schematic
+        foreach note [lsearch -all -inline -regexp $lines {^Not a sign-off\. Schematic of }] {
+            regexp {^Not a sign-off\. Schematic of ([^;]*);} $note -> cells
+            foreach cell [split $cells ", "] {
+                if {$cell ne ""} {
+                    dict set schematic $cell 1
+                }
+            }
+        }
+
         # Keep the rows that signoff reports as missed
         set misses [lsearch -all -inline -regexp $lines {^row \S+, missed}]
         foreach miss $misses {
@@ -70,6 +81,7 @@ foreach corner $corners {
 }
 
 # Name the source of the table
+set source [expr {[dict exists $schematic miyor_core] ? "schematic" : "extracted core"}]
 if {[catch {exec git rev-parse --short HEAD} commit]} {
     set commit unknown
 }
@@ -85,7 +97,7 @@ foreach corner $corners {
     append rule "  [string repeat = $column]"
 }
 puts ""
-puts "make crossings, schematic, commit $commit"
+puts "make crossings, $source, commit $commit"
 puts ""
 puts $rule
 set header [format "%-${width}s" Figure]
