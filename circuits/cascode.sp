@@ -21,6 +21,4 @@ xcb3 cb gnd cap_cmim w=70u l=70u
 xcb4 cb gnd cap_cmim w=70u l=70u
 xcb5 cb gnd cap_cmim w=70u l=70u
 
-* wire load
-xwe e gnd cparasitic c=20f
 .ends cascode
