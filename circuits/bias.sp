@@ -28,7 +28,7 @@ xq6 refc refb re6 gnd npn13G2 Nx=1
 xq7 refc refb re7 gnd npn13G2 Nx=1
 xq8 refc refb re8 gnd npn13G2 Nx=1
 
-* ballast: 1.7 mV at 25 uA, the drop of Le at 3.5 mA
+* ballast: the DC drop of Le and the drawn emitter path (0.085 ohm) at 3.5 mA, taken at 25 uA
 xrb1 re1 gnd gnd rppd w=5u l=1.2u
 xrb2 re2 gnd gnd rppd w=5u l=1.2u
 xrb3 re3 gnd gnd rppd w=5u l=1.2u
