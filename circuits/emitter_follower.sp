@@ -38,7 +38,7 @@ xs22 sc sinkb se22 gnd npn13G2 Nx=10
 xs23 sc sinkb se23 gnd npn13G2 Nx=10
 xs24 sc sinkb se24 gnd npn13G2 Nx=10
 
-* ballast: the reference's 1.7 mV at 250 uA
+* ballast: about the reference's drop, at ten times its current
 xrs1 se1 gnd gnd rsil w=5u l=4u
 xrs2 se2 gnd gnd rsil w=5u l=4u
 xrs3 se3 gnd gnd rsil w=5u l=4u
