@@ -40,8 +40,8 @@ Blocks
 ==================  =====================  ====================================================================
 Block               File                   Contents and sizing
 ==================  =====================  ====================================================================
-bias                bias.sp                Reference of eight npn13G2 Nx=1 (25 uA each), rppd ballast of 1.7 mV
-                                           (the DC drop of Le at 3.5 mA), rppd collector resistor that holds the
+bias                bias.sp                Reference of eight npn13G2 Nx=1 (25 uA each), rppd ballast with the DC
+                                           drop of Le and its wiring at 3.5 mA, rppd collector resistor that holds the
                                            reference Vce below 1.5 V at -40 C, helper npn13G2 bled by 100 uA of
                                            rppd with its collector fed through a diode-connected npn13G2,
                                            ratio-scaled rhigh base resistors, and a split input feed (0.5 k to a
@@ -61,7 +61,7 @@ tuned_load          tuned_load.sp          cmim tank, rsil across the tank and a
                                            temperature leave the gain near its maximum, and the 22 pF rail
                                            decoupling.
 emitter_follower    emitter_follower.sp    4 units Nx=10 at 6 mA with an rsil base stopper. Sink of 24 units
-                                           Nx=10 (ratio 30) with rsil ballast of the same 1.7 mV and an rppd of
+                                           Nx=10 (ratio 30) with rsil ballast of about the same drop and an rppd of
                                            0.4 V in its collector. cmim output block, and a 30 k rhigh bleed that
                                            discharges the emitter with EN low.
 coils               coil.sp                ideal L with series R = 2 pi 2.44 GHz L / 10 (Lg 5.3, Le 0.35 and
