@@ -36,10 +36,12 @@ LU_B_STEP_UM = 0.001    # bisection resolution of the least margin
 
 # Wide-metal spacing: name, layers, width (a line must be strictly wider),
 # run (the parallel run must be strictly longer), required space.  From the
-# specification; the kit's deck has the same values as M1.e, Mn.e, Mn.f and
-# the recommended TM2.bR.
+# specification, whose 0.6 um clause is read as holding on Metal1 too; the
+# kit's deck has the same values as M1.e, M1.f, Mn.e, Mn.f and the
+# recommended TM2.bR.
 SPACING_RULES = [
     ("m1_wide", ["Metal1"], 0.30, 1.0, 0.22),
+    ("m1_huge", ["Metal1"], 10.0, 10.0, 0.60),
     ("mn_wide", ["Metal2", "Metal3", "Metal4", "Metal5"], 0.39, 1.0, 0.24),
     ("mn_huge", ["Metal2", "Metal3", "Metal4", "Metal5"], 10.0, 10.0, 0.60),
     ("tm2_wide", ["TopMetal2"], 5.0, 50.0, 5.0),
