@@ -128,9 +128,10 @@ tt --samples 0`, one ngspice thread each:
 | dc (three temperatures at 2.5 V and the corner, in parallel) | | 11 s |
 | sparam | | 5 s |
 
-The spec group of a whole `signoff run signoff/miyor.toml` took 243 s on
-8 cores with the core extracted, and `signoff run signoff/miyor_core.toml`
-about 50 s. CI_TIME_PLACEHOLDER
+`.ci/run` on a fresh clone with an empty HOME took 315 s on 8 cores, of which
+`make test` took 302 s: the unit tests, the layout, `signoff run
+signoff/miyor.toml` (its spec group 259 s with the core extracted) and
+`signoff run signoff/miyor_core.toml` (17 s when run alone).
 
 ## Use
 
