@@ -28,6 +28,7 @@ build/layout/miyor_core.gds: layout/miyor_core.tcl layout/kit_cells.py
 	@if grep -i "error\|couldn't\|can't\|invalid" build/layout/magic.log; then \
 	    echo "layout: Magic reported the lines above; see build/layout/magic.log"; exit 1; fi
 	cd build/layout && $(PYTHON) ../../layout/kit_cells.py finish miyor_core.gds
+	@grep "^emitter path" build/layout/magic.log || { echo "layout: no emitter path figure in magic.log"; exit 1; }
 
 # Picture of the drawn core for the documents
 plots: build/layout/miyor_core.gds
