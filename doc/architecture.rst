@@ -140,7 +140,7 @@ Supply current         36 mW at tt                      11.0 mA (26.3 mW): input
 Noise figure           4.0 dB, 3.0 dB stretch at tt     1.6 dB; Lg loss (R = 8 ohm) is the largest share
 S21                    13 dB over 2.40 to 2.48 GHz      15.8 dB; stage gain about wT/(2 w Rs) times R_L
 S21 spread             3 dB                             2.3 dB over five corners and 16 mismatch samples
-Emitter path           none                             0.085 ohm from the emit port to the units, in the ballast
+Emitter path           none                             0.085 ohm from the emit port to the units (layout script), in the ballast
 Rollett K, delta       K > 1, delta < 1                 K above 40, delta at most 0.95 at 100 MHz (both ports
                                                         blocked there)
 Vce, 2.5 V             1.5 V, both EN states            cascode (1 - 0.81) vcci + Vbe(cold); EN low: rail off

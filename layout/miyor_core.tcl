@@ -11,6 +11,7 @@ gds read npn13g2_nx1.gds
 load miyor_core -silent
 
 # Drawing helpers, coordinates in um
+# Device sizes are the schematics', where each has its reason; LVS compares the two.
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -79,7 +80,7 @@ proc mos {kind name x y w l fingers} {
 }
 
 # Connect every drain strip (even) or source strip (odd) to a metal2 strap from y1 to y2
-proc strap {x w l fingers parity y1 y2 left right} {
+proc strap {x l fingers parity y1 y2 left right} {
     set pitch [expr {$l + 0.38}]
     for {set k $parity} {$k <= $fingers} {incr k 2} {
         set strip [expr {$x + ($k - $fingers / 2.0) * $pitch}]
@@ -268,12 +269,12 @@ rect metal4 7.5 188.9 26.5 189.9
 mos sg13_hv_nmos xmc1 22 190 5 0.5 2
 mos sg13_hv_nmos xmc2 28 190 2 0.5 1
 mos sg13_hv_nmos xmen 34 190 5 0.5 2
-strap 22 5 0.5 2 0 187.8 188.6 19.2 23.1
-strap 22 5 0.5 2 1 190.8 191.6 15.2 22.3
-strap 28 2 0.5 1 0 189.1 189.7 25.5 27.9
-strap 28 2 0.5 1 1 190.1 190.7 28.2 29.2
-strap 34 5 0.5 2 0 190.8 191.6 32.9 36.3
-strap 34 5 0.5 2 1 187.8 188.6 33.6 34.4
+strap 22 0.5 2 0 187.8 188.6 19.2 23.1
+strap 22 0.5 2 1 190.8 191.6 15.2 22.3
+strap 28 0.5 1 0 189.1 189.7 25.5 27.9
+strap 28 0.5 1 1 190.1 190.7 28.2 29.2
+strap 34 0.5 2 0 190.8 191.6 32.9 36.3
+strap 34 0.5 2 1 187.8 188.6 33.6 34.4
 rect via1 15.3 190.9 16.1 191.5
 stack 19.2 187.6 20.4 188.8 2 3
 rect metal3 19.2 148.3 20.4 188.8
@@ -369,8 +370,8 @@ rect metal3 200 194.2 $right 195.5
 
 # Rail switch, its pull-up and its nwell tie
 mos sg13_hv_pmos xmsw 300 228 20 0.45 50
-strap 300 20 0.45 50 0 218.5 220.5 279.1 325.2
-strap 300 20 0.45 50 1 234.5 236.5 267.7 320.9
+strap 300 0.45 50 0 218.5 220.5 279.1 325.2
+strap 300 0.45 50 1 234.5 236.5 267.7 320.9
 stack 323 218.3 325.2 220.5 2 7
 rect metal7 323 218.3 325.2 246
 rect nwell 276 214.3 324 241.3

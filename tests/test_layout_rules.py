@@ -211,22 +211,21 @@ def test_notch_of_one_polygon(tmp_path):
     assert figures["m1_wide_margin_um"] == pytest.approx(-0.02, abs=0.005)
 
 
-def test_shielded_shape_is_not_counted(tmp_path):
-    report("Metal2: 0.5 um line, 0.2 um line 0.20 um away, another 0.2 um line 0.20 um beyond")
-    shapes = [(METAL2, (0, 0, 0.5, 5)), (METAL2, (0.7, 0, 0.9, 5)), (METAL2, (1.1, 0, 1.3, 5))]
+SHIELD_CASES = [
+    # layer, three lines (x1, x2), run, name, expected count and margin
+    ("Metal2", METAL2, [(0, 0.5), (0.7, 0.9), (1.1, 1.3)], 5, "mn_wide", 1, -0.04),
+    ("TopMetal2", TOPMETAL2, [(0, 6), (7, 8.64), (9.64, 15.64)], 60, "tm2_wide", 2, -4.0),
+]
+
+
+@pytest.mark.parametrize("label,ld,spans,run_um,name,count,margin", SHIELD_CASES)
+def test_shielded_shape_is_not_counted(tmp_path, label, ld, spans, run_um, name, count, margin):
+    report(f"{label}: three lines {spans} um over {run_um} um; the third hides behind the second")
+    shapes = [(ld, (x1, 0, x2, run_um)) for x1, x2 in spans]
     gds = draw(tmp_path / "shield.gds", TIE_FAR + M1_FAR + shapes)
     figures, _ = measure(gds)
-    assert figures["mn_wide_count"] == 1
-    assert figures["mn_wide_margin_um"] == pytest.approx(-0.04, abs=0.005)
-
-
-def test_shielded_shape_is_not_counted_topmetal2(tmp_path):
-    report("TopMetal2: 6 um line, a 1.64 um line 1 um away, a 6 um line 1 um beyond it, 60 um runs")
-    shapes = [(TOPMETAL2, (0, 0, 6, 60)), (TOPMETAL2, (7, 0, 8.64, 60)), (TOPMETAL2, (9.64, 0, 15.64, 60))]
-    gds = draw(tmp_path / "shield_tm2.gds", TIE_FAR + M1_FAR + shapes)
-    figures, _ = measure(gds)
-    assert figures["tm2_wide_count"] == 2
-    assert figures["tm2_wide_margin_um"] == pytest.approx(-4.0, abs=0.005)
+    assert figures[f"{name}_count"] == count
+    assert figures[f"{name}_margin_um"] == pytest.approx(margin, abs=0.005)
 
 
 def test_violations_are_located(tmp_path):
