@@ -119,7 +119,8 @@ module miyor_lna_tb #(
     return 10.0 * $log10(1.0 + added / (BOLTZMANN * T0 * LOAD_OHM * SAMPLE_RATE_HZ / 2.0));
   endfunction
 
-  real peak;
+  real crest_in;
+  real crest_out;
 
   initial begin
     rfin = 0.0;
@@ -136,13 +137,17 @@ module miyor_lna_tb #(
     end else begin
       $display("miyor_lna_tb: one tone at %.2f GHz, %.2f dBm", LOW_TONE_BIN * BIN_HZ / 1e9, TONE_DBM);
       run_record(1'b1);
-      peak = 0.0;
-      foreach (output_samples[index])
-        if (output_samples[index] > peak) peak = output_samples[index];
+      crest_in = input_samples[0];
+      crest_out = output_samples[0];
+      foreach (input_samples[index])
+        if (input_samples[index] > crest_in) begin
+          crest_in = input_samples[index];
+          crest_out = output_samples[index];
+        end
       $display("model_gain_db = %.4f",
                20.0 * $log10(amplitude(1, LOW_TONE_BIN) / amplitude(0, LOW_TONE_BIN)));
       $display("model_nf_db = %.4f", noise_figure_db());
-      $display("model_peak_out_v = %.6f", peak);
+      $display("model_crest_out_v = %.6f", crest_out);
 
       $display("miyor_lna_tb: EN low");
       run_record(1'b0);
