@@ -7,7 +7,7 @@ BENCHES := sparam noise p1db iip3 dc function bias_loop noise_params
 CORNER ?= tt
 CROSSINGS := slow_cold_bcs fast_hot fast_hot_wcs slow_hot_bcs fast_cold_wcs
 
-.PHONY: all characterise test pytest signoff noise-params crossings layout plots clean
+.PHONY: all characterise test pytest signoff noise-params crossings model-sweeps layout plots clean
 
 all: characterise
 
@@ -53,6 +53,10 @@ noise-params:
 # Shortest benches at the crossings, outside CI
 crossings:
 	tclsh scripts/crossings.tcl benches/crossings.toml $(CROSSINGS)
+
+# Compression and two-tone sweeps of the model at every corner, outside CI
+model-sweeps: build/layout/miyor_core.gds
+	tclsh scripts/model_sweeps.tcl $(MODEL_SWEEPS)
 
 clean:
 	rm -rf build

@@ -156,3 +156,14 @@ After the spoilers were lightened, one of the 16 mismatch samples at tt gave
 from. Fix: the spoilers were made a little heavier again and the tank cmim set
 to 44.6 um, so that slow_hot and slow_cold_bcs, detuned to either side, lose
 alike at the band edges.
+
+Model noise figure read from harmonics
+--------------------------------------
+
+The model's testbench first took the noise as all that was left after the
+fitted fundamental. A noise-free model with a1 = 6.1 V/V and a3 = -45 per V^2
+then read a noise figure of 29.9 dB at -15.5 dBm. Cause: the cubic term's third
+harmonic, and the clip's higher ones, stayed in the residual. Fix: the
+testbench takes out the fundamental and its harmonics up to the ninth, each on
+its own bin of the 100 ns record, and the noise-free model now reads 0.00 dB at
+-10 dBm.
