@@ -112,7 +112,7 @@ proc corner_parameters {corner} {
         if {$schematic} {lappend command --schematic}
         set source "build/signoff/miyor.sim.model/spec/model/$corner/run.log"
         puts "model_sweeps: [join $command]"
-        if {[catch {exec {*}$command 2>@1 << {}} text options]} {
+        if {[catch {exec {*}$command << {} 2>@1} text options]} {
             puts $text
             fail "the model bench failed at $corner"
         }

@@ -110,9 +110,11 @@ def test_clip_at_peak(tmp_path):
     assert figures["model_crest_out_v"] == pytest.approx(peak, abs=1e-5)
 
 
-def test_verilator_lint():
+@pytest.mark.parametrize("sources", [[MODEL], [MODEL, BENCH]], ids=["model", "model and testbench"])
+def test_verilator_lint(sources):
     assert shutil.which("verilator"), "verilator is not on PATH"
-    command = ["verilator", "--lint-only", "-Wall", "--timing", str(MODEL), str(BENCH)]
+    timing = ["--timing"] if BENCH in sources else []
+    command = ["verilator", "--lint-only", "-Wall", *timing, *map(str, sources)]
     report(" ".join(command))
     result = subprocess.run(command, capture_output=True, text=True, timeout=120)
     print(result.stdout, result.stderr, flush=True)

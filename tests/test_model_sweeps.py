@@ -41,16 +41,38 @@ def test_refuses_parameters(tmp_path, case, message):
     assert not (tmp_path / "model_sweeps.rst").exists()
 
 
+def stand_in(work, name, script):
+    tools = work / "tools"
+    tools.mkdir(exist_ok=True)
+    (tools / name).write_text(f"#!/bin/sh\n{script}\n")
+    (tools / name).chmod(0o755)
+    return dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+
 def test_stops_on_failed_run(tmp_path):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    (tools / "vvp").write_text("#!/bin/sh\necho 'vvp: simulation stopped'\nexit 1\n")
-    (tools / "vvp").chmod(0o755)
-    env = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}")
+    env = stand_in(tmp_path, "vvp", "echo 'vvp: simulation stopped'; exit 1")
     result = run_sweeps(tmp_path, "--corners", "tt", "--log", str(CASES / "model_plausible.log"), env=env)
     assert result.returncode != 0
     assert "failed in its simulate step" in result.stderr
     assert not (tmp_path / "model_sweeps.rst").exists()
+
+
+def test_stops_on_failed_bench(tmp_path):
+    env = stand_in(tmp_path, "signoff", "echo 'model tt: ngspice failed'; exit 1")
+    result = run_sweeps(tmp_path, "--corners", "tt", env=env)
+    assert result.returncode != 0
+    assert "the model bench failed at tt" in result.stderr
+
+
+def test_reads_signoff_summary(tmp_path):
+    summary = "model $5: model_a1=6.1, model_a3=-45, model_nf_db=1.6, model_off_gain=0.01, model_gain_db=15.7"
+    env = stand_in(tmp_path, "signoff", f"echo '{summary}'; echo 'Not a sign-off.'")
+    result = run_sweeps(tmp_path, "--corners", "tt,slow_hot", env=env)
+    assert result.returncode == 0, result.stderr
+    assert "slow_hot a1 6.1 V/V, a3 -45 /V^2, NF 1.6 dB, off gain 0.01 V/V" in result.stdout
+    table = (tmp_path / "model_sweeps.rst").read_text()
+    assert "signoff sim signoff/miyor.toml model --samples 0` gave on the extracted core" in table
+    assert "spec/model/slow_hot/run.log (slow_hot)" in table
 
 
 def test_textbook_intercepts(tmp_path):
