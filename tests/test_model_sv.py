@@ -110,6 +110,28 @@ def test_clip_at_peak(tmp_path):
     assert figures["model_crest_out_v"] == pytest.approx(peak, abs=1e-5)
 
 
+def test_verilator_gives_same_figures(tmp_path):
+    # The noise comes from the model's own generator, so both simulators must
+    # draw the same sequence and print the same figures.
+    for tool in ("verilator", "g++", "make"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    command = ["verilator", "--binary", "--timing", "-j", "2", "--top-module", "miyor_lna_tb",
+               "-GNOISE_FIGURE_DB=3", "-GTONE_DBM=-12", "--Mdir", str(tmp_path / "obj_dir"), str(MODEL), str(BENCH)]
+    report(" ".join(command))
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    result = subprocess.run([str(tmp_path / "obj_dir" / "Vmiyor_lna_tb")], capture_output=True, text=True, timeout=60)
+    print(result.stdout, result.stderr, flush=True)
+    assert result.returncode == 0, result.stderr
+    verilator = dict(FIGURE.match(line).groups() for line in result.stdout.splitlines() if FIGURE.match(line))
+
+    icarus = run_bench(tmp_path, NOISE_FIGURE_DB=3, TONE_DBM=-12)
+    report(f"Verilator {verilator}")
+    assert verilator.keys() == icarus.keys()
+    for name, value in verilator.items():
+        assert float(value) == icarus[name], name
+
+
 @pytest.mark.parametrize("sources", [[MODEL], [MODEL, BENCH]], ids=["model", "model and testbench"])
 def test_verilator_lint(sources):
     assert shutil.which("verilator"), "verilator is not on PATH"
