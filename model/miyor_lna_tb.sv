@@ -65,8 +65,7 @@ module miyor_lna_tb #(
   task automatic run_record(input logic enable);
     en = enable;
     for (int index = 0; index < RECORD_LENGTH; index++) begin
-      rfin = tone(LOW_TONE_BIN, index);
-      if (TWO_TONE) rfin = rfin + tone(HIGH_TONE_BIN, index);
+      rfin = tone(LOW_TONE_BIN, index) + (TWO_TONE ? tone(HIGH_TONE_BIN, index) : 0.0);
       input_samples[index] = rfin;
       #(SAMPLE_PS);
       output_samples[index] = rfout;
