@@ -37,9 +37,45 @@ BANDWIDTH_HZ     20e9     half the rate at which ``rfin`` is updated
 SEED             1        start of the noise sequence (0 selects a fixed non-zero seed)
 ===============  =======  ==========================================================
 
-The command bench ``benches/model.tcl`` simulates the blocks at a corner and
-prints GAIN, CUBIC, NOISE_FIGURE_DB and OFF_GAIN as ``model_a1``, ``model_a3``,
-``model_nf_db`` and ``model_off_gain``.
+Parameters from the blocks
+--------------------------
+
+The command bench ``model`` (``benches/model.tcl``) takes the parameters
+from block simulations at the corner that signoff gives it, with the core
+extracted and the follower from its schematic, and prints them as
+``model_a1``, ``model_a3``, ``model_nf_db`` and ``model_off_gain``.
+
+1. The macro is split at the follower's input. The front (DC block, Lg, the
+   core, Le and Lload) is written from ``circuits/miyor.sp`` with the
+   follower left out, so a change to the match reaches the model.
+2. The front's operating point is solved alone, and again with 20 uA drawn
+   from the sink base, which gives the open voltage and resistance of the
+   sink feed.
+3. The follower alone drives 50 ohm, with its input and rail held at the
+   front's voltages and its sink base fed through that resistance. An AC
+   point at 2.44 GHz gives its gain and input impedance and an op its DC
+   currents.
+4. The front is solved again with those currents drawn and the follower's
+   input impedance hung on the tank through a DC block, and the follower
+   once more at the new voltages. The bench fails if the follower's gain
+   moves more than 0.05 dB between its two runs.
+5. a1 is twice the product of the front's gain (from the source EMF to the
+   tank) and the follower's gain, which is \|S21\| of the composed blocks.
+6. A transient of the whole macro at -30, -24 and -20 dBm gives the gain at
+   each level, and a straight line through the gain in V/V against the square
+   of the incident amplitude gives a3 (the slope is 3/4 a3). a3 is scaled
+   by a1 over the line's own intercept, so the model compresses at the
+   transistors' level.
+7. A .noise run of the whole macro from 50 ohm at 290 K gives the noise
+   figure, and an S-parameter run with EN low gives OFF_GAIN as the largest
+   \|S21\| from 2.40 to 2.48 GHz.
+8. Icarus runs the model with these parameters on a -40 dBm tone, and the
+   bench prints ``s21_error_db``, the difference between ``model_gain_db``
+   and the whole macro's S21 at 2.44 GHz from its own S-parameter run. The
+   row model_s21 holds it to 0.5 dB at every corner.
+
+Any failed simulation, a missing or garbled figure in a log, or a level
+whose gain has not settled stops the bench with a non-zero exit.
 
 Testbench
 ---------

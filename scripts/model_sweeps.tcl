@@ -46,6 +46,15 @@ while {[llength $arguments] > 0} {
                 }
             }
         }
+        --run {
+            if {[llength $arguments] == 0} {fail "--run needs a sign-off run's folder"}
+            set arguments [lassign $arguments value]
+            foreach corner $corners {
+                if {![dict exists $logs $corner]} {
+                    dict set logs $corner [file join $value spec model $corner command.log]
+                }
+            }
+        }
         --corners {
             set arguments [lassign $arguments value]
             set chosen [split $value ,]
@@ -57,7 +66,7 @@ while {[llength $arguments] > 0} {
         --out {set arguments [lassign $arguments out]}
         --doc {set arguments [lassign $arguments doc]}
         default {
-            fail "unknown option $option (use --log \[CORNER=\]FILE, --schematic, --corners A,B, --out DIR, --doc FILE)"
+            fail "unknown option $option (use --log \[CORNER=\]FILE, --run DIR, --schematic, --corners A,B, --out DIR, --doc FILE)"
         }
     }
 }
@@ -110,7 +119,7 @@ proc corner_parameters {corner} {
     } else {
         set command [list signoff sim signoff/miyor.toml model --corner $corner --samples 0]
         if {$schematic} {lappend command --schematic}
-        set source "build/signoff/miyor.sim.model/spec/model/$corner/run.log"
+        set source "the output of [join $command]"
         puts "model_sweeps: [join $command]"
         if {[catch {exec {*}$command << {} 2>@1} text options]} {
             puts $text
