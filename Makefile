@@ -7,7 +7,7 @@ BENCHES := sparam noise p1db iip3 dc function bias_loop noise_params
 CORNER ?= tt
 CROSSINGS := slow_cold_bcs fast_hot fast_hot_wcs slow_hot_bcs fast_cold_wcs
 
-.PHONY: all characterise test pytest signoff noise-params crossings layout plots clean
+.PHONY: all characterise test pytest signoff noise-params crossings two-tone-asymmetry layout plots clean
 
 all: characterise
 
@@ -53,6 +53,11 @@ noise-params:
 # Shortest benches at the crossings, outside CI
 crossings:
 	tclsh scripts/crossings.tcl benches/crossings.toml $(CROSSINGS)
+
+# Two-tone asymmetry search on the schematic, then its main variants extracted, outside CI
+two-tone-asymmetry: build/layout/miyor_core.gds
+	tclsh scripts/two_tone_asymmetry.tcl
+	tclsh scripts/two_tone_asymmetry.tcl --extracted base base_trap_10m input_trap_10m dc_block_100p
 
 clean:
 	rm -rf build
