@@ -167,3 +167,60 @@ harmonic, and the clip's higher ones, stayed in the residual. Fix: the
 testbench takes out the fundamental and its harmonics up to the ninth, each on
 its own bin of the 100 ns record, and the noise-free model now reads 0.00 dB at
 -10 dBm.
+
+Follower held at a fixed sink-base voltage
+------------------------------------------
+
+The model bench first held the follower's sink base at the front's voltage
+from an ideal source. The follower then drew 11.1 mA instead of 6.1 mA, and
+its gain moved 0.89 dB between the two passes of the interface. Cause: the
+sink's current follows its base voltage exponentially, and the open front
+sits 33 mV higher than the loaded one. Fix: the bench finds the front's sink
+feed (0.77 V behind 2.36 kohm at tt) from two operating points and feeds the
+follower's sink base through it. The gain now moves 0.004 dB.
+
+Ideal DC block in the follower's load
+-------------------------------------
+
+The follower's input impedance first hung on the tank through an ideal 1 F
+capacitor. A load of 36.8 - j546.7 ohm then read 36.76 ohm in its own test.
+Cause: the 1.5e10 S admittance of the block leaves the AC matrix badly
+conditioned, and a 1 nohm resistor does the same. Fix: a 100 pF block whose
+reactance is taken out of the parallel elements behind it. The load now reads
+back within 1e-4.
+
+Polynomial test source without compression
+------------------------------------------
+
+The extraction's known-answer source, a B source written with ``v(rfin)^3``,
+gave the same gain at every level, so the fitted a3 was 0.05 instead of -200
+per V^2. Cause: ngspice's power operator in a B source does not return the
+odd power of a negative base. Fix: the test source multiplies three factors,
+and the fit now recovers a3 within 1 %.
+
+Planted fault: follower output block a digit short
+--------------------------------------------------
+
+``tests/faults/output_block_slip.patch`` is a deliberate test bug. It types
+the follower's output cmim as 8.2 um square instead of 82 um, so the block
+has 0.1 pF, about -j650 ohm in series with the 50 ohm load. signoff catches
+it with the s21 row. The model bench showed what it does to the model: the
+patched column is ``signoff sim signoff/miyor.toml model --samples 0`` on a
+patched copy of revision b7d268f, the other the same bench run by ``make
+model-sweeps`` at revision 3056b53, both with the core extracted. The model still tracks the transistors, so
+model_s21 alone would not catch it.
+
+=============  ================  ================  ==================  ==================  =====================
+Corner         a1, correct       a1, patched       a3 correct (1/V^2)  a3 patched (1/V^2)  s21_error_db, patched
+=============  ================  ================  ==================  ==================  =====================
+tt             6.122 (15.73 dB)  0.531 (-5.50 dB)  -578.7              -16.27              0.073
+slow_hot       4.945 (13.88 dB)  0.477 (-6.43 dB)  -405.6              -31.28              0.077
+slow_cold      5.524 (14.83 dB)  0.529 (-5.54 dB)  -910.6              -35.75              0.065
+fast_cold      6.042 (15.62 dB)  0.469 (-6.57 dB)  -600.5              +35.81              0.051
+slow_cold_bcs  5.024 (14.01 dB)  0.394 (-8.08 dB)  -513.9              -6.40               0.074
+=============  ================  ================  ==================  ==================  =====================
+
+The noise figure is unchanged, because the block sits after every noise
+source and the load is noiseless. At fast_cold the patched a3 turns positive. With
+the output swing 21 dB smaller, the fit sees mostly the gain rise between -30
+and -24 dBm that the unpatched macro also shows at that corner.

@@ -294,7 +294,7 @@ dict for {source members} $groups {
 if {[dict size $logs] == 0} {
     set core [expr {$schematic ? "the schematic core" : "the extracted core"}]
     set origin "the model parameters that `signoff sim signoff/miyor.toml model --samples 0` gave on $core\
-                at commit $commit, in [join $sources {, }]"
+                at commit $commit, one corner at a time"
 } else {
     set origin "the model parameters in [join $sources {, }], at commit $commit"
 }
@@ -331,7 +331,7 @@ for {set column 0} {$column < [llength $header]} {incr column} {
 file mkdir [file dirname $doc]
 set channel [open $doc w]
 puts $channel "Model sweeps"
-puts $channel "============"
+puts $channel "------------"
 puts $channel ""
 puts $channel "scripts/model_sweeps.tcl wrote this page from $origin."
 puts $channel "Each figure comes from the real-number model (model/miyor_lna.sv) in Icarus, without its noise."

@@ -72,7 +72,7 @@ def test_reads_signoff_summary(tmp_path):
     assert "slow_hot a1 6.1 V/V, a3 -45 /V^2, NF 1.6 dB, off gain 0.01 V/V" in result.stdout
     table = (tmp_path / "model_sweeps.rst").read_text()
     assert "signoff sim signoff/miyor.toml model --samples 0` gave on the extracted core" in table
-    assert "spec/model/slow_hot/run.log (slow_hot)" in table
+    assert "one corner at a time" in table
 
 
 def test_textbook_intercepts(tmp_path):
