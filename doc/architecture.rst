@@ -185,3 +185,11 @@ its width (2, 1.2 and 0.6 mA per um of w) and prints the highest ratio as
 
 bias_loop inserts its probe by rewriting the one npn13G2 whose base is on ibias
 in a copy of the netlist, and fails unless exactly one line matches.
+
+model is a command bench too. It splits ``circuits/miyor.sp`` at the
+follower's input, simulates the front (match, core and coils) into the
+follower's input impedance and the follower alone into 50 ohm, composes the
+real-number model's gain from the two, and takes a3 from a three-level
+transient and the noise figure from .noise of the whole macro. It then runs
+``model/miyor_lna.sv`` in Icarus and prints ``s21_error_db`` against the
+macro's own S21 at 2.44 GHz. ``doc/model.rst`` gives its steps.
