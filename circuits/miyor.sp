@@ -8,7 +8,9 @@ xlg m1 rfb coil l=5.3n
 
 xcore rfb emit tank lld vcci sinkb ibias en vcc gnd miyor_core
 * wT Le plus rb puts Re(Zin) near 50 ohm
-xle emit gnd coil l=0.35n
+* 0.37 nH rather than 0.35 nH holds the top of the band under 16 dB in the
+* mismatch run, at 0.15 dB of the floor at slow_hot.
+xle emit gnd coil l=0.37n
 * resonant with the tank cmim and device capacitance at 2.44 GHz
 * Large against the tank cmim, so the loaded Q stays near 2 and a cmim or hbt
 * corner detunes the band edges little.

@@ -47,7 +47,8 @@ bias                bias.sp                Reference of eight npn13G2 Nx=1 (25 u
                                            ratio-scaled rhigh base resistors, and a split input feed (0.5 k to a
                                            decoupled midpoint, 3.5 k to the base), 4 um wide for matching. The
                                            ballasts are 1.2 um of rppd, sized for Le's 0.54 ohm plus the drawn
-                                           emitter path's 0.085 ohm.
+                                           emitter path's 0.085 ohm. Le at 0.37 nH has 0.57 ohm, and the
+                                           0.03 ohm left over is 0.1 mV at 3.5 mA.
 enable              bias.sp                EN drives a 10 um HV NMOS with a 60 k rhigh pull-up (enb). enb gates the HV
                                            PMOS rail switch (VCC to vcci, about 6 ohm) and two HV NMOS clamps,
                                            on the IBIAS pin and on the bias line. With EN low the rail vcci
@@ -64,7 +65,7 @@ emitter_follower    emitter_follower.sp    4 units Nx=10 at 6 mA with an rsil ba
                                            Nx=10 (ratio 30) with rsil ballast of about the same drop and an rppd of
                                            0.4 V in its collector. cmim output block, and a 30 k rhigh bleed that
                                            discharges the emitter with EN low.
-coils               coil.sp                ideal L with series R = 2 pi 2.44 GHz L / 10 (Lg 5.3, Le 0.35 and
+coils               coil.sp                ideal L with series R = 2 pi 2.44 GHz L / 10 (Lg 5.3, Le 0.37 and
                                            Lload 1.2 nH). Lload is large against the tank cmim, so the loaded Q
                                            is about 2.
 macro               miyor.sp               DC block, Lg, miyor_core, Le, Lload and the follower.
