@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise p1db iip3 dc function bias_loop noise_params
+BENCHES := sparam noise p1db iip3 dc function bias_loop noise_params model
 CORNER ?= tt
 CROSSINGS := slow_cold_bcs fast_hot fast_hot_wcs slow_hot_bcs fast_cold_wcs
 

@@ -122,13 +122,63 @@ Every binding row still holds at every crossing, and the crossings span
 in the dc bench's disabled phase; the own row vce_disabled holds them to
 1.5 V.
 
+With Le at 0.37 nH
+-----------------
+
+Le was raised from 0.35 to 0.37 nH so that the top of the band holds 16 dB
+in the mismatch run at tt (16.07 dB before, 15.89 dB after). ``make
+crossings`` on the extracted core at commit 5854d0d with that change alone,
+which is commit eadbb4b:
+
+==============================  ==============  ==============  ==============  ==============  ==============
+Figure                          slow_cold_bcs   fast_hot        fast_hot_wcs    slow_hot_bcs    fast_cold_wcs
+==============================  ==============  ==============  ==============  ==============  ==============
+S21 min, 2.40-2.48 GHz (dB)     13.784          15.55           15.532          14.283          16.42
+S21 max, 2.40-2.48 GHz (dB)     14.017          15.866          15.717          14.482          **16.532**
+S11 max, 2.40-2.48 GHz (dB)     -17.455         -17.213         -17.895         -18.776         -16.513
+Rollett K min                   47.098          65.706          77.575          83.185          60.971
+Rollett delta max               0.93725         0.92908         0.92214         0.90904         0.94361
+NF at 2.44 GHz (dB)             1.4375          2.1221          2.0413          2.5061          1.1161
+Vce max, EN high (V)            1.2927          1.0685          1.069           1.2199          1.2758
+Vce max, EN low (V)             0.74662         1.0958          1.1222          1.146           1.0889
+Input current / ratio           0.98087         1.0139          1.032           1.0333          1.0119
+Sink current / ratio            0.99894         1.002           1.0044          1.0155          1.039
+Supply power (mW)               19.992          31.069          30.734          35.48           22.469
+Bias loop margin (deg)          74.65           66.75           70.53           69.85           77.25
+==============================  ==============  ==============  ==============  ==============  ==============
+
+Every binding row holds at every crossing, and fast_hot now holds the 16 dB
+stretch bound as well.
+
 Open at the crossings
 ---------------------
 
-At fast_cold_wcs the top of the band is 16.73 dB on the extracted core, and
-16.06 dB at fast_hot, over the 16 dB bound of the stretch row s21_top. That row gates nothing, and the crossing is not a corner
-of CI. The excess comes from the fast npn13G2 at -40 C, which the load cannot
-take out without costing the same at slow_hot, the lowest corner.
+At fast_cold_wcs the top of the band is 16.53 dB, over the 16 dB bound of the
+stretch row s21_top. That row gates nothing, and the crossing is not a corner
+of CI. The excess comes from the fast npn13G2 at -40 C against wcs passives,
+and the load cannot take it out without costing the same at slow_hot, the
+lowest corner. Three attempts were made, each run with ``signoff sim
+signoff/miyor.toml sparam`` at every corner and the crossing with
+``signoff sim benches/crossings.toml sparam --corner fast_cold_wcs``:
+
+========================================  ====================  ==================  ============================
+Attempt                                   fast_cold_wcs, top    slow_hot, floor     slow_hot, 16 mismatch samples
+========================================  ====================  ==================  ============================
+X1 mend, Le 0.35 nH                       16.73 dB              13.81 dB            not run
+Le 0.37 nH (the design)                   16.53 dB              13.66 dB            13.44 dB
+Le 0.40 nH                                16.24 dB              13.45 dB            not run
+Le 0.43 nH                                15.96 dB              13.24 dB            13.02 dB
+========================================  ====================  ==================  ============================
+
+The gain spans 2.87 dB from slow_hot to fast_cold_wcs, and mismatch takes
+another 0.22 dB off slow_hot (16 samples run at slow_hot with
+``--samples 16``, outside CI). The window from 13 to 16 dB therefore holds
+both ends only with 0.02 to 0.04 dB to spare (Le 0.43 nH), which is no design
+margin on the binding row. The design keeps Le at 0.37 nH, with 0.44 dB over
+the binding floor under mismatch at slow_hot, and the crossing's top stays
+listed as unmet in ``signoff/pending`` with its best figure of 16.53 dB.
+Reducing the spread itself would take more feedback in the core or a lower
+loaded Q, which costs noise figure and gain at slow_hot.
 
 Note that the resistor corner still moves S21 at tt by -0.28 to +0.14 dB. The
 rsil part of it is -0.13 to +0.03 dB. The rest comes from the bias block,
