@@ -30,9 +30,13 @@ build/layout/miyor_core.gds: layout/miyor_core.tcl layout/kit_cells.py
 	cd build/layout && $(PYTHON) ../../layout/kit_cells.py finish miyor_core.gds
 	@grep "^emitter path" build/layout/magic.log || { echo "layout: no emitter path figure in magic.log"; exit 1; }
 
-# Picture of the drawn core for the documents
+# Pictures for the documents: the drawn core, then the curves of a whole sign-off run
+SIGNOFF_RUN ?= build/signoff/miyor
+MODEL_CSV ?=
+
 plots: build/layout/miyor_core.gds
 	$(PYTHON) scripts/plot_layout.py build/layout/miyor_core.gds doc/layout.png
+	$(PYTHON) scripts/plot_datasheet.py $(if $(MODEL_CSV),--model $(MODEL_CSV)) $(SIGNOFF_RUN)
 
 # Test command: unit tests, the layout, then every configuration, whole
 test: pytest layout signoff

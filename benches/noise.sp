@@ -25,5 +25,14 @@ noise v(rfout) vs lin 1 2.44g 2.44g
 setplot noise1
 let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
 print nf_db
+
+* curve for the datasheet, 2.2 to 2.7 GHz, source still at 290 K
+* The one-point run above makes no integrated-noise plot, so this sweep's spectrum is noise2.
+noise v(rfout) vs lin 51 2.2g 2.7g
+setplot noise2
+let nf_curve_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve.dat nf_curve_db
 .endc
 .end

@@ -80,6 +80,12 @@ foreach pin -40 -30 -25 -22 -19 -16 -13 -10
   destroy all
 end
 
+* write the gain curve for the datasheet
+setplot const
+setscale levels
+set wr_vecnames
+wrdata p1db_gains.dat gains
+
 * interpolate the input 1 dB under the gain at -40 dBm
 let target = gains[0] - 1
 set found = 0

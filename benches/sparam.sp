@@ -30,5 +30,13 @@ let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + delta^2)/(2*mag(s_1_2*s_2_1))
 let k_min = vecmin(k)
 let delta_max = vecmax(delta)
 print k_min delta_max
+
+* curves for the datasheet, 1.8 to 3.2 GHz
+sp lin 141 1.8g 3.2g
+let s21_db = db(s_2_1)
+let s11_db = db(s_1_1)
+set wr_singlescale
+set wr_vecnames
+wrdata sparam_curves.dat s21_db s11_db
 .endc
 .end
