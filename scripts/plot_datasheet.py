@@ -40,11 +40,11 @@ NF_MAX_DB = 4.0
 IP1DB_MIN_DBM = -22.0
 PNG_LIMIT_BYTES = 120_000
 
-# Data files that the benches write, with their header and least row count
+# Data files that the benches write: header, least row count, span that the first column must cover
 DATA = {
-    "sparam": ("sparam_curves.dat", ["frequency", "s21_db", "s11_db"], 100),
-    "noise": ("noise_curve.dat", ["frequency", "nf_curve_db"], 40),
-    "p1db": ("p1db_gains.dat", ["levels", "gains"], 8),
+    "sparam": ("sparam_curves.dat", ["frequency", "s21_db", "s11_db"], 100, (2.40e9, 2.48e9)),
+    "noise": ("noise_curve.dat", ["frequency", "nf_curve_db"], 40, (2.40e9, 2.48e9)),
+    "p1db": ("p1db_gains.dat", ["levels", "gains"], 8, (-40.0, -10.0)),
 }
 
 
@@ -73,7 +73,7 @@ def check_log(run):
                 raise DataError(f"{log} reports: {line.strip()}")
 
 
-def read_table(path, header, least_rows):
+def read_table(path, header, least_rows, span):
     if not os.path.isfile(path):
         raise DataError(f"no data file {path}")
     with open(path) as handle:
@@ -96,6 +96,9 @@ def read_table(path, header, least_rows):
     table = np.array(rows)
     if np.any(np.diff(table[:, 0]) <= 0):
         raise DataError(f"{path}: first column does not rise")
+    if table[0, 0] > span[0] or table[-1, 0] < span[1]:
+        raise DataError(f"{path}: first column runs from {table[0, 0]:g} to {table[-1, 0]:g}, "
+                        f"short of {span[0]:g} to {span[1]:g}")
     return table
 
 
@@ -117,7 +120,7 @@ def netlists(run):
 
 
 def read_bench(folders, bench):
-    name, header, least_rows = DATA[bench]
+    name, header, least_rows, span = DATA[bench]
     curves = {}
     sources = set()
     used = []
@@ -126,7 +129,7 @@ def read_bench(folders, bench):
         if folder not in used:
             used.append(folder)
         check_log(run)
-        curves[corner] = read_table(os.path.join(run, name), header, least_rows)
+        curves[corner] = read_table(os.path.join(run, name), header, least_rows, span)
         sources.add(netlists(run))
         print(f"plot_datasheet: read {bench} at {corner} from {run}")
     if len(sources) != 1:
