@@ -103,7 +103,7 @@ def read_table(path, header, least_rows, span):
 
 
 def netlists(run):
-    """Say which cells were extracted and which schematic, from signoff's cells.spice"""
+    # signoff heads each cell in cells.spice with its name, and adds the extractor's for a layout
     path = os.path.join(run, "cells.spice")
     if not os.path.isfile(path):
         raise DataError(f"no cells.spice in {run}, so the source of the curves is unknown")
@@ -266,7 +266,7 @@ def plot_compression(curves, ip1db, model, source, path):
 
 
 def describe(folders):
-    """Name the runs: a whole signoff run leaves report.json with its verdict, signoff sim does not"""
+    # A whole signoff run leaves report.json with its verdict, and signoff sim leaves none.
     names = []
     for folder in folders:
         where = os.path.relpath(folder)
