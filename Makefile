@@ -36,7 +36,7 @@ MODEL_CSV ?=
 
 plots: build/layout/miyor_core.gds
 	$(PYTHON) scripts/plot_layout.py build/layout/miyor_core.gds doc/layout.png
-	$(PYTHON) scripts/plot_datasheet.py $(if $(MODEL_CSV),--model $(MODEL_CSV)) $(SIGNOFF_RUN)
+	$(PYTHON) scripts/plot_datasheet.py $(if $(MODEL_CSV),--model $(MODEL_CSV) )$(SIGNOFF_RUN)
 
 # Test command: unit tests, the layout, then every configuration, whole
 test: pytest layout signoff
