@@ -224,3 +224,13 @@ The noise figure is unchanged, because the block sits after every noise
 source and the load is noiseless. At fast_cold the patched a3 turns positive. With
 the output swing 21 dB smaller, the fit sees mostly the gain rise between -30
 and -24 dBm that the unpatched macro also shows at that corner.
+
+ngspice's messages inside a printed value
+-----------------------------------------
+
+``make noise-params`` once stopped with "no valid @rnoise_src[resistance] for
+point 6". Cause: the writer read ngspice's standard output and error on one
+pipe, and the next point's "Starting dynamic gmin stepping" note landed
+between a name and its value. Fix: ngspice's messages now go to a file of
+their own, which is searched for errors after the run and appended to the
+log.

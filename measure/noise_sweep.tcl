@@ -104,13 +104,16 @@ puts -nonewline $channel $deck
 close $channel
 
 # Run ngspice and keep its log
+# Its messages go to a file of their own, because on a shared pipe they can
+# land in the middle of a printed value.
 puts "noise_sweep: ngspice on [expr {[llength $plan] / 2}] points in $work"
 set log [open [file join $work noise_sweep.log] w]
+set messages [file join $work noise_sweep.messages]
 set errors {}
 set point 0
 set here [pwd]
 cd $work
-if {[catch {open |[list ngspice -b noise_sweep.sp 2>@1] r} pipe]} {
+if {[catch {open |[list ngspice -b noise_sweep.sp 2> $messages] r} pipe]} {
     fail "cannot start ngspice: $pipe"
 }
 cd $here
@@ -124,10 +127,22 @@ while {[gets $pipe line] >= 0} {
         lappend errors [string trim $line]
     }
 }
-close $log
 if {[catch {close $pipe}]} {
     lappend errors "non-zero exit"
 }
+
+# Check ngspice's messages too
+if {[catch {open $messages r} channel]} {
+    fail "cannot read $messages"
+}
+foreach line [split [read $channel] "\n"] {
+    puts $log $line
+    if {[regexp -nocase {^\s*error|due to error} $line]} {
+        lappend errors [string trim $line]
+    }
+}
+close $channel
+close $log
 if {[llength $errors]} {
     fail "ngspice failed: [join $errors {; }]\nsee [file join $work noise_sweep.log]"
 }
