@@ -7,7 +7,7 @@ BENCHES := sparam noise p1db iip3 dc function bias_loop noise_params model
 CORNER ?= tt
 CROSSINGS := slow_cold_bcs fast_hot fast_hot_wcs slow_hot_bcs fast_cold_wcs
 
-.PHONY: all characterise test pytest signoff noise-params crossings model-sweeps two-tone-asymmetry layout plots clean
+.PHONY: all characterise test pytest signoff noise-params crossings model-sweeps two-tone-asymmetry layout plots datasheet clean
 
 all: characterise
 
@@ -37,6 +37,13 @@ MODEL_CSV ?=
 plots: build/layout/miyor_core.gds
 	$(PYTHON) scripts/plot_layout.py build/layout/miyor_core.gds doc/layout.png
 	$(PYTHON) scripts/plot_datasheet.py $(if $(MODEL_CSV),--model $(MODEL_CSV) )$(SIGNOFF_RUN)
+
+# Datasheet tables, model sweeps and curves from the last whole sign-off run
+REVISION ?= $(shell git rev-parse --short HEAD)
+datasheet:
+	tclsh scripts/model_sweeps.tcl --run $(SIGNOFF_RUN) --revision $(REVISION)
+	tclsh scripts/datasheet_table.tcl doc $(REVISION) $(SIGNOFF_RUN) build/signoff/miyor_core
+	$(MAKE) plots MODEL_CSV=build/model_sweeps/compression.csv
 
 # Test command: unit tests, the layout, then every configuration, whole
 test: pytest layout signoff

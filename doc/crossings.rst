@@ -123,7 +123,7 @@ in the dc bench's disabled phase; the own row vce_disabled holds them to
 1.5 V.
 
 With Le at 0.37 nH
------------------
+------------------
 
 Le was raised from 0.35 to 0.37 nH so that the top of the band holds 16 dB
 in the mismatch run at tt (16.07 dB before, 15.89 dB after). ``make

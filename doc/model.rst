@@ -12,7 +12,7 @@ load. With EN high the model gives
    y = a_1 (x + n) + a_3 (x + n)^3
 
 where n is the added input noise. For a3 < 0 the cubic peaks at
-|x| = sqrt(-a1 / (3 a3)), and beyond that point the output holds the peak value
+\|x\| = sqrt(-a1 / (3 a3)), and beyond that point the output holds the peak value
 2/3 a1 sqrt(-a1 / (3 a3)) with the sign of the input. With EN low the output is
 OFF_GAIN times the input, with no noise and no distortion.
 

@@ -29,8 +29,8 @@ proc source_of {config row} {
     if {$row eq "model_s21"} {
         return "model against extraction"
     }
-    if {$config eq "miyor_core" && $row ne "s21"} {
-        return "drawn layout"
+    if {$config eq "miyor_core"} {
+        return [expr {$row eq "s21" ? "extraction, core alone listed" : "drawn layout"}]
     }
     return "extraction"
 }
@@ -48,10 +48,29 @@ proc report_rows {path} {
         regexp {\((at (?:least|most) [^)]+)\)} $text -> limit
         dict set rows [dict get $item name] [list [dict get $item status] $limit $text]
     }
+
+    # Take the stretch rows from the notes, where signoff prints them
+    foreach note [dict get $report checks spec notes] {
+        if {[regexp {^stretch row (\S+), (met|missed)[^:]*: .*\((at (?:least|most) [^)]+)\)} $note -> name verdict limit]} {
+            dict set rows $name [list "stretch, $verdict" $limit $note]
+        }
+    }
     if {![dict size $rows]} {
         fail "$path has no spec items"
     }
-    return [list [dict get $report name] $rows]
+    set goals {}
+    if {[dict exists $report checks goals items]} {
+        foreach item [dict get $report checks goals items] {
+            set value ""
+            set limit ""
+            regexp {^(\S+) \((at (?:least|most) [^)]+)\)} [dict get $item text] -> value limit
+            if {![string is double -strict $value]} {
+                fail "$path gives the goal [dict get $item name] as '[dict get $item text]'"
+            }
+            lappend goals [list [dict get $item name] [dict get $item status] $limit $value]
+        }
+    }
+    return [list [dict get $report name] $rows $goals]
 }
 
 # Keep the worst value of a row at each corner, and of its samples apart
@@ -68,7 +87,7 @@ proc worse {limit first second} {
 set table {}
 set order {}
 foreach run $runs {
-    lassign [report_rows [file join $run report.json]] config items
+    lassign [report_rows [file join $run report.json]] config items goals
     set lines [split [string trim [read_text [file join $run spec values.csv]]] "\n"]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         fail "$run/spec/values.csv starts with '[lindex $lines 0]'"
@@ -101,6 +120,13 @@ foreach run $runs {
         }
         dict set table $key values $column [worse $limit $old $value]
     }
+    foreach goal $goals {
+        lassign $goal name status limit value
+        set key "$config:$name"
+        lappend order $key
+        dict set table $key [dict create config $config row "$name (goal)" unit "" status $status limit $limit]
+        dict set table $key values spread $value
+    }
     puts "datasheet_table: read $run ([llength $lines] lines)"
 }
 
@@ -111,6 +137,12 @@ foreach key $order {
     set entry [dict get $table $key]
     set unit [dict get $entry unit]
     set cells [list [dict get $entry row] [string trim "[dict get $entry limit] $unit"]]
+    if {[dict exists $entry values spread]} {
+        lappend cells [format %.4g [dict get $entry values spread]] {*}[lrepeat [llength $corners] ""]
+        lappend cells "over every corner and sample" [string map {pass met fail missed} [dict get $entry status]]
+        lappend body $cells
+        continue
+    }
     foreach column [list {*}$corners mismatch] {
         if {[dict exists $entry values $column]} {
             lappend cells [format %.4g [dict get $entry values $column]]
@@ -118,7 +150,8 @@ foreach key $order {
             lappend cells ""
         }
     }
-    lappend cells [source_of [dict get $entry config] [dict get $entry row]] [dict get $entry status]
+    lappend cells [source_of [dict get $entry config] [dict get $entry row]] \
+        [string map {pass met fail missed} [dict get $entry status]]
     lappend body $cells
 }
 proc widths {header body} {

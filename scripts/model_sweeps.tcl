@@ -17,6 +17,8 @@ set out [file join $root build model_sweeps]
 set doc [file join $root doc model_sweeps.rst]
 set schematic 0
 set logs [dict create]
+set run_dir ""
+set revision ""
 
 proc fail {message} {
     puts stderr "model_sweeps: $message"
@@ -49,11 +51,16 @@ while {[llength $arguments] > 0} {
         --run {
             if {[llength $arguments] == 0} {fail "--run needs a sign-off run's folder"}
             set arguments [lassign $arguments value]
+            set run_dir $value
             foreach corner $corners {
                 if {![dict exists $logs $corner]} {
                     dict set logs $corner [file join $value spec model $corner command.log]
                 }
             }
+        }
+        --revision {
+            if {[llength $arguments] == 0} {fail "--revision needs a revision"}
+            set arguments [lassign $arguments revision]
         }
         --corners {
             set arguments [lassign $arguments value]
@@ -66,7 +73,7 @@ while {[llength $arguments] > 0} {
         --out {set arguments [lassign $arguments out]}
         --doc {set arguments [lassign $arguments doc]}
         default {
-            fail "unknown option $option (use --log \[CORNER=\]FILE, --run DIR, --schematic, --corners A,B, --out DIR, --doc FILE)"
+            fail "unknown option $option (use --log \[CORNER=\]FILE, --run DIR, --revision REV, --schematic, --corners A,B, --out DIR, --doc FILE)"
         }
     }
 }
@@ -279,9 +286,13 @@ foreach corner $corners {
 close $channel
 
 # Name the runs that gave the parameters
-if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {set commit unknown}
-if {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && $changes ne {}} {
-    append commit " with local changes"
+if {$revision ne ""} {
+    set commit $revision
+} else {
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {set commit unknown}
+    if {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && $changes ne {}} {
+        append commit " with local changes"
+    }
 }
 set groups [dict create]
 foreach corner $corners {
@@ -295,6 +306,9 @@ if {[dict size $logs] == 0} {
     set core [expr {$schematic ? "the schematic core" : "the extracted core"}]
     set origin "the model parameters that `signoff sim signoff/miyor.toml model --samples 0` gave on $core\
                 at commit $commit, one corner at a time"
+} elseif {$run_dir ne ""} {
+    set origin "the model parameters that the model bench of a whole signoff run printed\
+                (its logs $run_dir/spec/model/CORNER/command.log), at commit $commit"
 } else {
     set origin "the model parameters in [join $sources {, }], at commit $commit"
 }

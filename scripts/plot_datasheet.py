@@ -260,7 +260,7 @@ def plot_compression(curves, ip1db, model, source, path):
     axes.set_ylabel("Transducer gain at 2.44 GHz (dB)")
     axes.set_title("MIYOR gain compression at 2.44 GHz", fontsize=10)
     axes.legend(fontsize=7, loc="lower left", ncol=2)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.tight_layout(rect=(0, 0.025 * (source.count("\n") + 2), 1, 1))
     caption(figure, source)
     save(figure, path)
 
@@ -312,7 +312,7 @@ def main():
                    os.path.join(options.out, "noise_figure.png"))
         gains_caption = gains_source
         if model is not None:
-            gains_caption += f"; dashed: model, {options.model}"
+            gains_caption += f"\ndashed: real-number model with parameters from the same run, {options.model}"
         plot_compression(gains, ip1db, model, gains_caption,
                          os.path.join(options.out, "gain_compression.png"))
     except DataError as error:

@@ -1,0 +1,216 @@
+MIYOR 2.44 GHz low-noise amplifier
+==================================
+
+MIYOR is the low-noise amplifier of a 2.4 GHz ISM receiver on IHP SG13G2. It
+is an inductively degenerated npn13G2 cascode with a tuned load and an
+emitter follower that drives the mixer's 50 ohm input. The input array is
+sized by its noise parameters, so that the real part of its optimum source
+impedance sits at 50 ohm and the lossy input match only has to cancel
+reactance. With its match it gives about 15.6 dB of gain and a 1.6 dB noise
+figure at 2.44 GHz and typical conditions, from 26 mW.
+
+You place the macro as the drawn core ``miyor_core`` (486 x 261 um), three
+coils with a Q of 10 at 2.44 GHz (Lg 5.3 nH, Le 0.37 nH and Lload 1.2 nH),
+the 5.4 pF DC block and the emitter follower. ``circuits/miyor.sp`` is the
+whole macro, and every figure below is simulated with the core extracted from
+its layout and the coils and the follower from their schematics.
+
+Block diagram
+-------------
+
+::
+
+   RFIN --||-- Lg --+-- rfb ---- input_stage ---- cascode ---+--- tank ---- emitter_follower --||-- RFOUT
+        Cdc   coil  |            (14 x Nx=10)     (7 x Nx=10) |    tuned_load         (4 x Nx=10)
+                    |                |    Le coil   rsil      |    cmim, rsil across,   sink (24 x Nx=10)
+                 bias: reference (8 x Nx=1), helper,  divider |    rsil + Lload coil
+                 ballast, split rhigh feeds, enable           |
+                    ^ IBIAS   ^ EN        VCC -- HV PMOS rail switch -- vcci (decoupled, 22 pF)
+
+The transceiver's 200 uA PTAT current enters at IBIAS and sets every
+collector current through a base-current-compensated mirror with rppd
+ballast. The 14 input units run at 3.5 mA and the follower at 6 mA. An rsil
+divider holds the cascode base at 0.81 of the switched rail vcci. The tank is
+a cmim against Lload with a split rsil Q-spoiler, which sets the loaded Q
+near 2 so that the gain stays flat over the band at every corner.
+
+EN switches an HV PMOS between VCC and vcci and clamps IBIAS and the bias
+line. With EN low the supply current at the end of the dc bench's 8 us
+disabled phase is under 1 uA at every corner, and RFOUT carries only the
+feedthrough of the idle circuit (about -64 dB, the model bench's OFF_GAIN).
+
+Ports
+-----
+
+=======  =========  ==============================  =============================================
+Pin      Direction  Level                           Notes
+=======  =========  ==============================  =============================================
+RFIN     input      AC-coupled, 50 ohm              through the DC block and Lg
+RFOUT    output     AC-coupled, 50 ohm              drives the mixer's 50 ohm input model
+IBIAS    input      200 uA at 27 C, PTAT            pin stays at or below VCC - 0.35 V
+EN       input      1.2 V CMOS (1.08 to 1.32 V)     high turns the macro on
+VCC      supply     2.25 to 2.5 V, 2.4 V typical    at most 1 nH of series inductance at the pin
+GND      ground                                     one ground, tied to the substrate
+=======  =========  ==============================  =============================================
+
+Operating conditions
+--------------------
+
+=====================  =========  =========  =========  ====================================
+Condition              Least      Typical    Greatest   Notes
+=====================  =========  =========  =========  ====================================
+VCC                    2.25 V     2.4 V      2.5 V
+Junction temperature   -40 C      27 C       125 C
+IBIAS                             200 uA                PTAT, from a PMOS mirror of the kit
+EN high                1.08 V     1.2 V      1.32 V     driven through 1 kohm in the benches
+Source and load                   50 ohm
+=====================  =========  =========  =========  ====================================
+
+The corners are tt (2.4 V, 27 C), slow_hot (ss, 2.25 V, 125 C, wcs
+resistors, capacitors and npn13G2), slow_cold (ss, 2.25 V, -40 C, wcs),
+fast_cold (ff, 2.5 V, -40 C, bcs) and slow_cold_bcs (ss, 2.25 V, -40 C, wcs
+npn13G2 against bcs resistors and capacitors). The mismatch run takes 16
+fixed-seed samples at tt.
+
+Performance
+-----------
+
+The table holds every row of the specification and of the project, with its
+limit and its figure at each corner. Rows marked stretch are printed and gate
+nothing. "extraction" means the core extracted and the follower and coils
+from their schematics. "model against extraction" is the real-number model's
+gain against the same netlist's S21. "drawn layout" rows are the project's
+own measurement of the layout rules.
+
+.. include:: datasheet_rows.rst
+
+Curves
+------
+
+The curves come from the same sign-off runs as the table, drawn by
+``scripts/plot_datasheet.py`` (``make plots``).
+
+.. image:: s_parameters.png
+
+.. image:: noise_figure.png
+
+.. image:: gain_compression.png
+
+.. image:: layout.png
+
+Using the real-number model
+---------------------------
+
+``model/miyor_lna.sv`` gives your chip-level simulation the macro's gain,
+added noise and third-order term at one corner. ``doc/model.rst`` describes
+its ports and parameters. Take the parameters from the ``model`` bench of a
+sign-off run at the corner that you simulate:
+
+.. include:: datasheet_model.rst
+
+The model's gain lies within 0.11 dB of the transistors' S21 at 2.44 GHz at
+every corner (the row model_s21 allows 0.5 dB). Its compression follows the
+cubic fitted between -30 and -20 dBm. Against the p1db bench of the same run
+its IP1dB reads from 0.03 dB low (slow_hot) to 0.69 dB high (fast_cold),
+because the transistors compress faster than a cubic near the 1 dB point,
+and at fast_cold their gain first rises by 0.07 dB from -40 to -25 dBm. Beyond the
+1 dB point the model falls faster than the transistors until the clip holds
+it (the dashed curves above). Its IIP3 at tt, -8.42 dBm, is within 0.01 dB of
+the bench's worse side. The model is memoryless, so it gives equal
+third-order products on both sides of a two-tone test and no AM-PM
+conversion.
+
+.. include:: model_sweeps.rst
+
+Two-tone intermodulation
+------------------------
+
+The two third-order products of a two-tone test are not equal. With tones at
+2.44 and 2.45 GHz, each -30 dBm from a 50 ohm source, the lower product at
+2.43 GHz is 8.2 dB above the upper one at 2.46 GHz (-57.6 against -65.9 dBm
+at the load, tt, core extracted), and the quoted IIP3 of -8.4 dBm is the
+lower side's. The upper side alone would give -4.3 dBm. The schematic shows
+the same kind of split (6.0 dB at tt, commit 73b0978, Le at 0.35 nH).
+
+The difference comes from the impedance at the input base at the 10 MHz tone
+spacing. There the base sees the DC block (5.4 pF, about -j2.9 kohm) in
+series with Lg and the source, in parallel with the 4 kohm bias feed. A hand
+estimate from the typical values gives about 2.4 kohm at -54 degrees in all. The second-order base current at the spacing
+builds about 0.8 mV there, which mixes back with the tones. Because that
+impedance is mainly capacitive, its product adds to the cubic one at
+2.43 GHz and partly cancels it at 2.46 GHz.
+
+``make two-tone-asymmetry`` shows it. It reruns the iip3 bench at tt with one
+ideal element added at a time on the bench side. The extracted rows below are
+its run at commit 4813446:
+
+===========================================  ===========  ===========  ===========  ================
+Change (tt, core extracted)                  IM3 2.43     IM3 2.46     Split        IIP3, worse side
+===========================================  ===========  ===========  ===========  ================
+none                                         -57.64 dBm   -65.87 dBm   8.24 dB      -8.41 dBm
+10 MHz series trap at the base               -62.87 dBm   -61.61 dBm   -1.26 dB     -6.30 dBm
+10 MHz series trap between Cdc and Lg        -62.63 dBm   -61.39 dBm   -1.24 dB     -6.43 dBm
+100 pF beside the DC block                   -61.45 dBm   -61.95 dBm   0.51 dB      -6.46 dBm
+===========================================  ===========  ===========  ===========  ================
+
+The trap cuts the base's 10 MHz voltage from 0.79 to 0.013 mV. On the
+schematic (the same script at commit 73b0978, Le at 0.35 nH) traps at the
+bias line, the feed midpoint, the emitter and the rail moved the split by
+0.6 dB at most, and the gain at 2.46 GHz stands only 0.02 dB above 2.43 GHz
+on the extracted core, so neither those paths nor the tank's slope cause it.
+Without the 10 MHz term the worse side would read about -6.3 dBm, 2.1 dB
+better than today. A DC block of about 100 pF would remove most of the split,
+but it would take about 0.07 mm2 of cmim and a retuned Lg, and its benefit
+depends on the source's impedance at the tone spacing, so the design keeps
+5.4 pF and meets the -10 dBm goal at tt with 1.6 dB to spare. When you
+compare a measurement with this figure, use a 50 ohm source and 10 MHz
+spacing, and compare the worse side.
+
+Departures from the discrete method
+-----------------------------------
+
+Low Noise Amplifier Optimization (a worked calculation sheet) designs a
+discrete stage: it takes a given transistor at its bias, finds its noise
+parameters (its sections "Optimal Noise Source Impedance" and "Optimal Noise
+Figure"), and transforms the 50 ohm source to that device's optimum source
+impedance with a matching network. Its simplified bipolar example at 1 mA
+has Zopt = 343.5 ohm and NFmin = 0.60 dB. Three constraints of the
+integrated form change that method.
+
+Breakdown. An npn13G2 is held to 1.5 V collector-emitter at its operating
+point at 2.5 V and any temperature, where a discrete part runs at several
+volts. The cascode splits the supply: its base sits at 0.81 of vcci on an
+rsil divider, so the input units see about 1.0 V (0.81 of vcci less the
+cascode's Vbe) and the cascode units 0.19 of vcci plus a cold Vbe. The
+reference and the follower's sink carry collector resistors that drop the
+rest (the sink's rppd takes 0.4 V). The highest Vce in any unit is 1.30 V,
+in the follower's sink at fast_cold, 2.5 V and -40 C.
+
+Coil Q. The coils are lumped models with a Q of 10 at 2.44 GHz, against 50 and
+more for discrete coils. Lg (5.3 nH) then carries 8.1 ohm in series with the
+source, which adds about 0.65 dB of noise figure by itself, and that is most
+of the 0.7 dB between the core's NFmin (0.92 dB at tt) and the macro's noise
+figure (1.61 dB). A Q of 50 would cost about 0.14 dB. This loss, not the
+transistor, dominates the noise figure, so the match has the fewest
+elements that cancel the input reactance: a DC block and one series coil.
+
+Emitter sizing. A discrete design cannot choose its transistor's size, so it
+transforms the source. On chip the emitter area and the current density are
+free, and the optimum source resistance falls as the area rises at a fixed
+density. The input array is therefore sized so that Re(Zopt) sits at
+50 ohm: 14 units of Nx = 10 at 25 uA per Nx (3.5 mA) give 49.6 + j58.3 ohm
+on the extracted core at tt (``make noise-params``). The source seen through
+Cdc and Lg is close to that, and Le (0.37 nH) sets the real part of the
+input impedance to 50 ohm for the power match, so noise and power match
+need no transformation.
+
+Planted faults
+--------------
+
+The sign-off run plants three faults in a copy of the project, each a slip a
+designer could make, and each must fail a row: Le typed as 3.5 nH (s21), the
+follower's output block typed 8.2 um square instead of 82 um (s21; its
+effect on the model is in ``doc/failures.rst``), and a via stack placed
+0.2 um off a wide Metal1 line (m1_wide_space, in the core's configuration).
+A fourth flips the sign of the correlation in the noise-parameter fit and
+must fail its tests.

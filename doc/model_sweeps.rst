@@ -1,0 +1,17 @@
+Model sweeps
+------------
+
+scripts/model_sweeps.tcl wrote this page from the model parameters that the model bench of a whole signoff run printed (its logs build/signoff/miyor/spec/model/CORNER/command.log), at commit 4b5a497.
+Each figure comes from the real-number model (model/miyor_lna.sv) in Icarus, without its noise.
+IP1dB is taken 1 dB under the gain at -40 dBm, and IIP3 from the lower side
+of a two-tone run at -30 dBm a tone. The IIP3 goal is a stretch goal at the typical corner only.
+
+=============  =========  ===========  =======================  ==========  ============================
+Corner         Gain (dB)  IP1dB (dBm)  IP1dB, at least -22 dBm  IIP3 (dBm)  IIP3, at least -10 dBm at tt
+=============  =========  ===========  =======================  ==========  ============================
+tt             15.55      -17.95       met                      -8.42       met
+slow_hot       13.73      -17.39       met                      -7.82       not judged
+slow_cold      14.68      -20.31       met                      -10.85      not judged
+fast_cold      15.42      -18.01       met                      -8.49       not judged
+slow_cold_bcs  13.85      -18.35       met                      -8.81       not judged
+=============  =========  ===========  =======================  ==========  ============================

@@ -20,68 +20,62 @@ The circuits are hand-written SPICE under `circuits/`, one block a file. The
 drawn core (bias, input stage, cascode and tuned load) is placed in Magic by
 `layout/miyor_core.tcl`, and every row is simulated with that core extracted.
 The coils (a Q = 10 lumped model) and the follower stay schematic.
-`doc/architecture.rst` describes the blocks, budgets and floorplan,
-`doc/design_review.rst` the faults found in the plan and what covers each,
-`doc/crossings.rst` the crossings, and `doc/failures.rst` the design failures
-met so far.
+`doc/datasheet.rst` is the user guide: ports, operating conditions, every
+row at every corner, the main curves, the real-number model's parameters and
+how the design departs from the discrete method. `doc/architecture.rst`
+describes the blocks, budgets and floorplan, `doc/model.rst` the model
+(`model/miyor_lna.sv`) and its bench, `doc/design_review.rst` the faults found
+in the plan and what covers each, `doc/crossings.rst` the crossings, and
+`doc/failures.rst` the design failures met so far.
 
 ## Results
 
-The extracted columns come from one whole `signoff run signoff/miyor.toml` of
-this revision: the core from its extracted layout, the follower and the match
-from their schematics. It covers the four corners of the locked limits (tt at
-2.4 V and 27 C; slow_hot, ss at 2.25 V and 125 C; slow_cold, ss at 2.25 V and
--40 C; fast_cold, ff at 2.5 V and -40 C), the project's fifth corner
-slow_cold_bcs (ss at 2.25 V and -40 C with wcs npn13G2 and bcs resistors and
-capacitors) and, where a row asks, 16 mismatch samples at tt. signoff's table
-calls these rows "met on the schematic" because the follower has no layout.
-The schematic column is the worst corner of `signoff sim` bench by bench at
-commit ea69633, the last before drawing, whose core carried the floorplan's
-estimate of the base bus and Lg was 5.1 nH.
+The extracted columns come from one whole `signoff run` of each configuration
+at commit 4b5a497 (`make signoff`, both ending in SIGNOFF PASS): the core from
+its extracted layout, the follower and the match from their schematics. It
+covers the four corners of the locked limits (tt at 2.4 V and 27 C; slow_hot,
+ss at 2.25 V and 125 C; slow_cold, ss at 2.25 V and -40 C; fast_cold, ff at
+2.5 V and -40 C), the project's fifth corner slow_cold_bcs (ss at 2.25 V and
+-40 C with wcs npn13G2 and bcs resistors and capacitors) and, where a row
+asks, 16 mismatch samples at tt. signoff's table calls these rows "met on the
+schematic" because the follower has no layout. The model row compares the
+real-number model with the same netlists. The schematic column is the worst
+corner of `signoff sim` bench by bench at commit ea69633, the last before
+drawing, whose core carried the floorplan's estimate of the base bus, with Lg
+at 5.1 nH and Le at 0.35 nH. `doc/datasheet.rst` has every row at every
+corner.
 
 | Row | Limit | Extracted, tt | Extracted, worst corner | Schematic, worst corner |
 |---|---|---|---|---|
-| Noise figure, 2.44 GHz, match included | at most 4.0 dB | 1.59 dB | 2.50 dB (slow_hot) | 2.49 dB |
-| Noise figure at tt (stretch) | at most 3.0 dB | 1.59 dB | | 1.59 dB |
-| S21, 2.40 to 2.48 GHz | at least 13 dB | 15.78 dB | 13.81 dB (slow_hot) | 13.73 dB |
-| S21, mismatch run | at least 13 dB | | 15.58 dB (sample 16) | 15.38 dB |
-| S21 spread (goal) | at most 3 dB | | 2.26 dB | 2.21 dB |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -20.82 dB | -15.74 dB (fast_cold) | -13.80 dB |
-| Rollett K, 0.1 to 20 GHz | above 1 | 68 | 47 (slow_cold_bcs) | 45 |
+| Noise figure, 2.44 GHz, match included | at most 4.0 dB | 1.61 dB | 2.52 dB (slow_hot) | 2.49 dB |
+| Noise figure at tt (stretch) | at most 3.0 dB | 1.61 dB | | 1.59 dB |
+| S21, 2.40 to 2.48 GHz | at least 13 dB | 15.60 dB | 13.66 dB (slow_hot) | 13.73 dB |
+| S21, mismatch run | at least 13 dB | | 15.41 dB | 15.38 dB |
+| Top of the band, mismatch run (stretch) | at most 16 dB | | 15.89 dB | |
+| S21 spread (goal) | at most 3 dB | | 2.23 dB | 2.21 dB |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -21.92 dB | -15.72 dB (fast_cold) | -13.80 dB |
+| Rollett K, 0.1 to 20 GHz | above 1 | 69 | 47 (slow_cold_bcs) | 45 |
 | Rollett delta, 0.1 to 20 GHz | below 1 | 0.932 | 0.949 (fast_cold) | 0.950 |
 | Bias loop phase margin | at least 45 deg | 73.5 deg | 73.5 deg (tt) | 75.9 deg |
-| Input P1dB | at least -22 dBm | -18.63 dBm | -20.71 dBm (slow_cold) | -20.63 dBm |
-| IIP3 (stretch, tt) | at least -10 dBm | -8.59 dBm | | -9.03 dBm |
+| Input P1dB | at least -22 dBm | -18.53 dBm | -20.58 dBm (slow_cold) | -20.63 dBm |
+| IIP3 (stretch, tt) | at least -10 dBm | -8.41 dBm | | -9.03 dBm |
 | Supply power (tt) | at most 36 mW | 26.3 mW | | 26.3 mW |
-| Highest Vce, 2.5 V, EN high or low | at most 1.5 V | 1.28 V | 1.30 V (fast_cold, -40 C) | 1.30 V |
-| Whole macro, power-up and enable | at least 13 dB | 15.83 dB | 13.90 dB (slow_hot) | 13.80 dB |
-| Highest Vce with EN low, 2.5 V (own row) | at most 1.5 V | 1.23 V | 1.28 V (fast_cold, 125 C) | 0.97 V |
+| Highest Vce, 2.5 V, EN high | at most 1.5 V | 1.28 V | 1.30 V (fast_cold, -40 C) | 1.30 V |
+| Whole macro, power-up and enable | at least 13 dB | 15.65 dB | 13.75 dB (slow_hot) | 13.80 dB |
+| Model against S21 at 2.44 GHz | at most 0.5 dB | 0.097 dB | 0.108 dB (slow_hot) | |
+| Highest Vce with EN low, 2.5 V (own row) | at most 1.5 V | 1.23 V | 1.28 V (fast_cold) | 0.97 V |
 | VCC less the IBIAS pin voltage (own row) | at least 0.35 V | 0.84 V | 0.54 V (slow_cold) | 0.54 V |
 | Resistor current against the kit's limit (own row) | at most 1 | 0.51 | 0.73 (fast_cold) | not measured |
-| Model against S21 | at most 0.5 dB | | not built | |
 
-The stretch bound on the top of the band, 16 dB, is missed by the mismatch
-run at tt (16.07 dB in sample 12), which gates nothing and leaves the spread
-goal met. With EN low the extracted core holds its collectors higher than the
+Le was raised from 0.35 to 0.37 nH after drawing, so that the top of the band
+holds 16 dB in the mismatch run (it read 16.07 dB). That cost 0.15 dB at
+slow_hot. At the crossing fast_cold_wcs, outside CI, the top of the band is
+16.53 dB; `doc/crossings.rst` records three attempts and why that stretch
+bound is out of reach with margin on the 13 dB floor, and `signoff/pending`
+lists it. With EN low the extracted core holds its collectors higher than the
 schematic did (1.28 V against 0.97 V), because its rail decoupling and wiring
-discharge more slowly in the bench's 8 us disabled phase; the row is still met.
-
-### Drawn core
-
-`make layout` writes `build/layout/miyor_core.gds`, drawn in Magic from the
-kit's device generators and KLayout's npn13G2 PCells. `signoff run
-signoff/miyor_core.toml` holds it to zero DRC errors, an LVS match, the macro's
-S21 with the core extracted, and the project's own measurement of LU.b and the
-wide-metal spacings (`scripts/layout_rules.py`), and catches the planted
-layout fault.
-
-| Figure | Value | Source |
-|---|---|---|
-| Core size | 486 x 261 um (0.127 mm2) | layout |
-| Wiring capacitance, all nets | 996 fF, of which rfb 69 fF, emit 103 fF, tank 92 fF | extraction |
-| Emitter path, tap to units | 0.085 ohm | layout script, from the drawn geometry |
-| LU.b, least margin | 11.3 um | `scripts/layout_rules.py` |
-| Wide-metal spacing, least margin | Metal1 0.18 um, Metal2 to 5 0.06 um | `scripts/layout_rules.py` |
+discharge more slowly in the bench's 8 us disabled phase; the row is still
+met.
 
 ![Drawn core](doc/layout.png)
 
@@ -90,29 +84,30 @@ every corner. Lg was swept from 4.8 to 5.4 nH: it moves S21 by under 0.1 dB,
 and 5.3 nH gives the least worst-corner S11 (-15.7 dB at fast_cold and
 slow_hot, against -14.3 dB at the schematic's 5.1 nH). A smaller Le (0.32 nH)
 would add 0.2 dB of S21 at the slow corners, but at the cost of 1.5 dB of S11,
-the fast corner's top of the band and the ballast's match to Le, so Le stays at
-0.35 nH. The tank cmim and the DC block keep their schematic values, since
+the fast corner's top of the band and the ballast's match to Le, so Le stayed
+at 0.35 nH, and was later raised to 0.37 nH for the top of the band. The tank cmim and the DC block keep their schematic values, since
 S21 holds at least 0.8 dB of margin at every corner with them.
 
 ### Noise parameters
 
 `make noise-params` runs the core with Le, the load and the follower from
 eight source impedances and fits F = Fmin + (Rn/Gs)|Ys - Yopt|^2
-(`measure/noise_params.py`). At tt with the core extracted:
+(`measure/noise_params.py`). At tt with the core extracted and Le at 0.37 nH
+(`make noise-params` at commit 4b5a497 with the writer's pipe fix):
 
 | Figure | Fit | ngspice .sp noise analysis |
 |---|---|---|
-| Zopt | 49.0 + j58.0 ohm | 49.0 + j58.0 ohm |
-| NFmin | 0.90 dB | 0.87 dB |
-| Rn | 10.0 ohm | 9.7 ohm |
-| gn | 1.73 mS | |
-| Zcorr | 17.1 - j58.0 ohm | |
-| Correlation | 0.226 - j0.764 | |
+| Zopt | 49.6 + j58.3 ohm | 49.6 + j58.3 ohm |
+| NFmin | 0.92 dB | 0.89 dB |
+| Rn | 10.2 ohm | 9.8 ohm |
+| gn | 1.74 mS | |
+| Zcorr | 17.9 - j58.3 ohm | |
+| Correlation | 0.233 - j0.762 | |
 
 The fit refers the source to 290 K, while ngspice's analysis takes the source
 at the circuit's 27 C, which accounts for the small gap in NFmin and Rn. The
 floorplan's estimate of the base bus (110 fF) had moved Re(Zopt) to 45 ohm on
-the schematic; the extracted bus carries 69 fF, and Re(Zopt) is back at 49 ohm
+the schematic; the extracted bus carries 69 fF, and Re(Zopt) is back at 50 ohm
 without refitting the array.
 
 ### Run times
@@ -127,19 +122,22 @@ tt --samples 0`, one ngspice thread each:
 | function | 27 s | 55 s |
 | dc (three temperatures at 2.5 V and the corner, in parallel) | | 11 s |
 | sparam | | 5 s |
+| model (commit 4d578be) | 24 s | 48 s |
 
-`.ci/run` on a fresh clone with an empty HOME took 315 s on 8 cores, of which
-`make test` took 302 s: the unit tests, the layout, `signoff run
-signoff/miyor.toml` (its spec group 259 s with the core extracted) and
-`signoff run signoff/miyor_core.toml` (17 s when run alone).
+`make signoff` at commit 4b5a497 took 247 s on 8 cores for both
+configurations, of which the spec group of `signoff run signoff/miyor.toml`
+took 224 s with the core extracted.
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, Tcl, Python 3
-with numpy, pytest and the klayout module, and `signoff`, the project's sign-off command, which is
-installed on the machine (read `signoff help`). The last line of a
-`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that every failure stands in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, Tcl with
+tcllib, Icarus Verilog and Verilator, Python 3 with numpy, pytest and the
+klayout module (and matplotlib for `make plots`), and `signoff`, the
+project's sign-off command, which is installed on the machine (read `signoff
+help`). The last line of a `signoff run` is its verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failure stands in
+`signoff/pending`. One planted fault runs `python3 -m pytest`, so put the
+Python that has pytest first on your PATH, as `.ci/run` does with its venv.
 
 | Command | What it does |
 |---|---|
@@ -147,7 +145,10 @@ OPEN means that every failure stands in `signoff/pending`.
 | `make test` | The test command: runs the unit tests, draws the core, then runs `signoff run` whole on every configuration in `signoff/`. |
 | `make noise-params` | Runs the sizing bench and the fit at tt (`CORNER=...` for another). |
 | `make layout` | Draws the core in Magic and writes `build/layout/miyor_core.gds`. |
-| `make plots` | Redraws `doc/layout.png` from the GDS. |
+| `make plots` | Redraws `doc/layout.png` from the GDS and the datasheet's curves from a whole sign-off run (`SIGNOFF_RUN=build/signoff/miyor`; `MODEL_CSV=build/model_sweeps/compression.csv` adds the model's gain). |
+| `make datasheet` | After a whole `make signoff`, rewrites the datasheet's generated tables (`doc/datasheet_rows.rst`, `doc/datasheet_model.rst`, `doc/model_sweeps.rst`) and curves from that run. |
+| `make model-sweeps` | Runs the model bench at every corner, then sweeps the model's gain against input power and its two-tone intermodulation in Icarus (`MODEL_SWEEPS="--run build/signoff/miyor"` takes the parameters from a whole sign-off run), and writes `doc/model_sweeps.rst`. |
+| `make two-tone-asymmetry` | Reruns the iip3 bench at tt with one impedance changed at a time, to show the cause of the unequal third-order products (datasheet). |
 | `make crossings` | Runs the shortest benches at the crossings, outside CI, and prints their table (`doc/crossings.rst`). |
 
 `.ci/run` installs what it uses and calls `make test`.
