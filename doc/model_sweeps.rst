@@ -3,7 +3,7 @@ Model sweeps
 
 scripts/model_sweeps.tcl wrote this page from the model parameters that the model bench of a whole signoff run printed (its logs build/signoff/miyor/spec/model/CORNER/command.log), at commit 4b5a497.
 Each figure comes from the real-number model (model/miyor_lna.sv) in Icarus, without its noise.
-IP1dB is taken 1 dB under the gain at -40 dBm, and IIP3 from the lower side
+IP1dB is taken 1 dB under the gain at -40 dBm, and IIP3 from the worse side
 of a two-tone run at -30 dBm a tone. The IIP3 goal is a stretch goal at the typical corner only.
 
 =============  =========  ===========  =======================  ==========  ============================

@@ -349,7 +349,7 @@ puts $channel "------------"
 puts $channel ""
 puts $channel "scripts/model_sweeps.tcl wrote this page from $origin."
 puts $channel "Each figure comes from the real-number model (model/miyor_lna.sv) in Icarus, without its noise."
-puts $channel "IP1dB is taken 1 dB under the gain at [lindex $compression_levels 0] dBm, and IIP3 from the lower side"
+puts $channel "IP1dB is taken 1 dB under the gain at [lindex $compression_levels 0] dBm, and IIP3 from the worse side"
 puts $channel "of a two-tone run at $iip3_level dBm a tone. The IIP3 goal is a stretch goal at the typical corner only."
 puts $channel ""
 puts $channel [rule $widths]
