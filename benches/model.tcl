@@ -96,9 +96,9 @@ proc run_front {name currents impedance} {
 # The sink base is fed through the front's own output resistance, because
 # the sink's current follows its base voltage exponentially.
 proc run_follower {name front sink_feed} {
-    global work header frequency root netlist
+    global work header frequency root netlist env
     lassign $sink_feed sink_open_v sink_ohm
-    set circuit "[follower_include $netlist $root].include $root/circuits/emitter_follower.sp
+    set circuit "[follower_include $netlist $root].include $env(SIGNOFF_NETLIST)
 vin in 0 dc [dict get $front tank_dc_v] ac 1
 vrail vcci 0 dc [dict get $front vcci_dc_v]
 vsink feed 0 dc $sink_open_v

@@ -208,9 +208,10 @@ Planted faults
 --------------
 
 The sign-off run plants three faults in a copy of the project, each a slip a
-designer could make, and each must fail a row: Le typed as 3.5 nH (s21), the
+designer could make, and each must fail a row: Le typed as 3.7 nH (s21), the
 follower's output block typed 8.2 um square instead of 82 um (s21; its
-effect on the model is in ``doc/failures.rst``), and a via stack placed
-0.2 um off a wide Metal1 line (m1_wide_space, in the core's configuration).
+effect on the model is in ``doc/failures.rst``), and a via stack typed
+0.2 um off its place, which leaves 0.20 um beside a wide Metal1 line
+(m1_wide_space, in the core's configuration).
 A fourth flips the sign of the correlation in the noise-parameter fit and
 must fail its tests.
