@@ -29,7 +29,7 @@ Block diagram
 
 The transceiver's 200 uA PTAT current enters at IBIAS and sets every
 collector current through a base-current-compensated mirror with rppd
-ballast. The 14 input units run at 3.5 mA and the follower at 6 mA. An rsil
+ballast. The input array runs at 3.5 mA and the follower at 6 mA. An rsil
 divider holds the cascode base at 0.81 of the switched rail vcci. The tank is
 a cmim against Lload with a split rsil Q-spoiler, which sets the loaded Q
 near 2 so that the gain stays flat over the band at every corner.
@@ -60,7 +60,7 @@ Operating conditions
 Condition              Least      Typical    Greatest   Notes
 =====================  =========  =========  =========  ====================================
 VCC                    2.25 V     2.4 V      2.5 V
-Junction temperature   -40 C      27 C       125 C
+Temperature            -40 C      27 C       125 C
 IBIAS                             200 uA                PTAT, from a PMOS mirror of the kit
 EN high                1.08 V     1.2 V      1.32 V     driven through 1 kohm in the benches
 Source and load                   50 ohm
@@ -79,8 +79,11 @@ The table holds every row of the specification and of the project, with its
 limit and its figure at each corner. Rows marked stretch are printed and gate
 nothing. "extraction" means the core extracted and the follower and coils
 from their schematics. "model against extraction" is the real-number model's
-gain against the same netlist's S21. "drawn layout" rows are the project's
-own measurement of the layout rules.
+gain against the same netlist's S21. The last rows come from the core's own
+configuration (``signoff/miyor_core.toml``), which lists the drawn core alone,
+and its "drawn layout" rows are the project's own measurement of the layout
+rules. That configuration also requires zero DRC errors and an LVS match of
+the core.
 
 .. include:: datasheet_rows.rst
 
@@ -104,7 +107,8 @@ Using the real-number model
 ``model/miyor_lna.sv`` gives your chip-level simulation the macro's gain,
 added noise and third-order term at one corner. ``doc/model.rst`` describes
 its ports and parameters. Take the parameters from the ``model`` bench of a
-sign-off run at the corner that you simulate:
+sign-off run at the corner that you simulate, set them as the module's
+parameter overrides, and update ``rfin`` at twice BANDWIDTH_HZ:
 
 .. include:: datasheet_model.rst
 
@@ -113,9 +117,9 @@ every corner (the row model_s21 allows 0.5 dB). Its compression follows the
 cubic fitted between -30 and -20 dBm. Against the p1db bench of the same run
 its IP1dB reads from 0.03 dB low (slow_hot) to 0.69 dB high (fast_cold),
 because the transistors compress faster than a cubic near the 1 dB point,
-and at fast_cold their gain first rises by 0.07 dB from -40 to -25 dBm. Beyond the
-1 dB point the model falls faster than the transistors until the clip holds
-it (the dashed curves above). Its IIP3 at tt, -8.42 dBm, is within 0.01 dB of
+and at fast_cold their gain first rises by 0.07 dB from -40 to -25 dBm.
+Beyond the 1 dB point the model falls faster than the transistors until the
+clip holds it (the dashed curves above). Its IIP3 at tt, -8.42 dBm, is within 0.01 dB of
 the bench's worse side. The model is memoryless, so it gives equal
 third-order products on both sides of a two-tone test and no AM-PM
 conversion.
