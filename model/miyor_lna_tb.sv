@@ -72,26 +72,24 @@ module miyor_lna_tb #(
     end
   endtask
 
-  // single-bin DFT, cosine and sine parts of the amplitude
-  function automatic real bin_cos(input bit of_output, input int bin);
-    real sum = 0.0;
-    for (int index = 0; index < RECORD_LENGTH; index++)
-      sum += (of_output ? output_samples[index] : input_samples[index])
-             * $cos(2.0 * PI * ((bin * index) % RECORD_LENGTH) / RECORD_LENGTH);
-    return 2.0 * sum / RECORD_LENGTH;
-  endfunction
-
-  function automatic real bin_sin(input bit of_output, input int bin);
-    real sum = 0.0;
-    for (int index = 0; index < RECORD_LENGTH; index++)
-      sum += (of_output ? output_samples[index] : input_samples[index])
-             * $sin(2.0 * PI * ((bin * index) % RECORD_LENGTH) / RECORD_LENGTH);
-    return 2.0 * sum / RECORD_LENGTH;
+  // single-bin DFT, squared amplitude of one bin
+  function automatic real bin_power(input bit of_output, input int bin);
+    real cosine = 0.0;
+    real sine = 0.0;
+    real angle;
+    real sample;
+    for (int index = 0; index < RECORD_LENGTH; index++) begin
+      angle = 2.0 * PI * ((bin * index) % RECORD_LENGTH) / RECORD_LENGTH;
+      sample = of_output ? output_samples[index] : input_samples[index];
+      cosine += sample * $cos(angle);
+      sine += sample * $sin(angle);
+    end
+    return (2.0 * cosine / RECORD_LENGTH) ** 2 + (2.0 * sine / RECORD_LENGTH) ** 2;
   endfunction
 
   function automatic real amplitude(input bit of_output, input int bin);
     real magnitude;
-    magnitude = $sqrt(bin_cos(of_output, bin) ** 2 + bin_sin(of_output, bin) ** 2);
+    magnitude = $sqrt(bin_power(of_output, bin));
     return (magnitude > FLOOR_V) ? magnitude : FLOOR_V;
   endfunction
 
@@ -112,7 +110,7 @@ module miyor_lna_tb #(
     for (int harmonic = 1; harmonic <= HARMONICS; harmonic++) begin
       bin = (harmonic * LOW_TONE_BIN) % RECORD_LENGTH;
       if (bin > RECORD_LENGTH / 2) bin = RECORD_LENGTH - bin;
-      energy -= RECORD_LENGTH / 2.0 * (bin_cos(1, bin) ** 2 + bin_sin(1, bin) ** 2);
+      energy -= RECORD_LENGTH / 2.0 * bin_power(1, bin);
     end
     added = energy / RECORD_LENGTH / (GAIN * GAIN);
     return 10.0 * $log10(1.0 + added / (BOLTZMANN * T0 * LOAD_OHM * SAMPLE_RATE_HZ / 2.0));
