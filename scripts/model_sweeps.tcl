@@ -11,6 +11,7 @@ set ip1db_limit -22.0
 set iip3_limit -10.0
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts rst_table.tcl]
 set model [file join $root model miyor_lna.sv]
 set bench [file join $root model miyor_lna_tb.sv]
 set out [file join $root build model_sweeps]
@@ -76,18 +77,6 @@ while {[llength $arguments] > 0} {
             fail "unknown option $option (use --log \[CORNER=\]FILE, --run DIR, --revision REV, --schematic, --corners A,B, --out DIR, --doc FILE)"
         }
     }
-}
-
-# Lay out a table in reStructuredText
-proc rule {widths} {
-    set parts {}
-    foreach width $widths {lappend parts [string repeat = $width]}
-    return [join $parts "  "]
-}
-proc table_line {widths fields} {
-    set parts {}
-    foreach width $widths field $fields {lappend parts [format "%-*s" $width $field]}
-    return [string trimright [join $parts "  "]]
 }
 
 # Take one parameter from a bench's output. The bench prints "model_a1 = 6.1"
@@ -334,29 +323,11 @@ foreach corner $corners {
     lappend rows [list $corner $gain $ip1db_text $ip1db_status [format %.2f $iip3] $iip3_status]
 }
 set header [list Corner "Gain (dB)" "IP1dB (dBm)" "IP1dB, at least -22 dBm" "IIP3 (dBm)" "IIP3, at least -10 dBm at tt"]
-set widths {}
-for {set column 0} {$column < [llength $header]} {incr column} {
-    set width [string length [lindex $header $column]]
-    foreach row $rows {
-        set width [expr {max($width, [string length [lindex $row $column]])}]
-    }
-    lappend widths $width
-}
-file mkdir [file dirname $doc]
-set channel [open $doc w]
-puts $channel "Model sweeps"
-puts $channel "------------"
-puts $channel ""
-puts $channel "scripts/model_sweeps.tcl wrote this page from $origin."
-puts $channel "Each figure comes from the real-number model (model/miyor_lna.sv) in Icarus, without its noise."
-puts $channel "IP1dB is taken 1 dB under the gain at [lindex $compression_levels 0] dBm, and IIP3 from the worse side"
-puts $channel "of a two-tone run at $iip3_level dBm a tone. The IIP3 goal is a stretch goal at the typical corner only."
-puts $channel ""
-puts $channel [rule $widths]
-puts $channel [table_line $widths $header]
-puts $channel [rule $widths]
-foreach row $rows {puts $channel [table_line $widths $row]}
-puts $channel [rule $widths]
-close $channel
+write_table $doc [list "Model sweeps" "------------" "" \
+    "scripts/model_sweeps.tcl wrote this page from $origin." \
+    "Each figure comes from the real-number model (model/miyor_lna.sv) in Icarus, without its noise." \
+    "IP1dB is taken 1 dB under the gain at [lindex $compression_levels 0] dBm, and IIP3 from the worse side" \
+    "of a two-tone run at $iip3_level dBm a tone. The IIP3 goal is a stretch goal at the typical corner only."] \
+    $header $rows
 
 puts "model_sweeps: wrote [file join $out compression.csv], [file join $out two_tone.csv] and $doc"
