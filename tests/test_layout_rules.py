@@ -166,31 +166,17 @@ def test_metal2_width_threshold(tmp_path):
     assert figures["mn_wide_margin_um"] == pytest.approx(-0.04, abs=0.005)
 
 
-def test_run_just_under_length(tmp_path):
-    report("Metal1 0.5 um line and a 0.2 um stub 0.9 um long, 0.20 um apart")
-    shapes = [(METAL1, (0, 0, 0.5, 5)), (METAL1, (0.7, 1, 0.9, 1.9))]
-    gds = draw(tmp_path / "run09.gds", TIE_FAR + M1_FAR + shapes)
+@pytest.mark.parametrize("run_um, count, margin_um", [(0.9, 0, None), (1.0, 0, None), (1.1, 1, -0.02)])
+def test_run_length_threshold(tmp_path, run_um, count, margin_um):
+    report(f"Metal1 0.5 um line and a 0.2 um stub {run_um} um long, 0.20 um apart")
+    shapes = [(METAL1, (0, 0, 0.5, 5)), (METAL1, (0.7, 1, 0.9, 1 + run_um))]
+    gds = draw(tmp_path / "run.gds", TIE_FAR + M1_FAR + shapes)
     figures, plain = measure(gds)
-    assert figures["m1_wide_count"] == 0
-    assert nothing_qualified(plain, "m1_wide")
-
-
-def test_run_exactly_at_length(tmp_path):
-    report("Metal1 0.5 um line and a 0.2 um stub exactly 1.0 um long, 0.20 um apart")
-    shapes = [(METAL1, (0, 0, 0.5, 5)), (METAL1, (0.7, 1, 0.9, 2))]
-    gds = draw(tmp_path / "run10.gds", TIE_FAR + M1_FAR + shapes)
-    figures, plain = measure(gds)
-    assert figures["m1_wide_count"] == 0
-    assert nothing_qualified(plain, "m1_wide")
-
-
-def test_run_just_over_length(tmp_path):
-    report("Metal1 0.5 um line and a 0.2 um stub 1.1 um long, 0.20 um apart")
-    shapes = [(METAL1, (0, 0, 0.5, 5)), (METAL1, (0.7, 1, 0.9, 2.1))]
-    gds = draw(tmp_path / "run11.gds", TIE_FAR + M1_FAR + shapes)
-    figures, _ = measure(gds)
-    assert figures["m1_wide_count"] == 1
-    assert figures["m1_wide_margin_um"] == pytest.approx(-0.02, abs=0.005)
+    assert figures["m1_wide_count"] == count
+    if margin_um is None:
+        assert nothing_qualified(plain, "m1_wide")
+    else:
+        assert figures["m1_wide_margin_um"] == pytest.approx(margin_um, abs=0.005)
 
 
 def test_run_counts_only_along_the_wide_part(tmp_path):
