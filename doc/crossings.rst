@@ -157,7 +157,8 @@ At fast_cold_wcs the top of the band is 16.53 dB, over the 16 dB bound of the
 stretch row s21_top. That row gates nothing, and the crossing is not a corner
 of CI. The excess comes from the fast npn13G2 at -40 C against wcs passives,
 and the load cannot take it out without costing the same at slow_hot, the
-lowest corner. Three attempts were made, each run with ``signoff sim
+lowest corner. Three attempts were made on commit 5854d0d with Le changed
+alone (the X1 row is the earlier table), each run with ``signoff sim
 signoff/miyor.toml sparam`` at every corner and the crossing with
 ``signoff sim benches/crossings.toml sparam --corner fast_cold_wcs``:
 

@@ -7,7 +7,8 @@ emitter follower that drives the mixer's 50 ohm input. The input array is
 sized by its noise parameters, so that the real part of its optimum source
 impedance sits at 50 ohm and the lossy input match only has to cancel
 reactance. With its match it gives about 15.6 dB of gain and a 1.6 dB noise
-figure at 2.44 GHz and typical conditions, from 26 mW.
+figure at 2.44 GHz and typical conditions, from 26 mW (the sign-off run of the
+performance table below).
 
 You place the macro as the drawn core ``miyor_core`` (486 x 261 um), three
 coils with a Q of 10 at 2.44 GHz (Lg 5.3 nH, Le 0.37 nH and Lload 1.2 nH),
@@ -188,13 +189,15 @@ rsil divider, so the input units see about 1.0 V (0.81 of vcci less the
 cascode's Vbe) and the cascode units 0.19 of vcci plus a cold Vbe. The
 reference and the follower's sink carry collector resistors that drop the
 rest (the sink's rppd takes 0.4 V). The highest Vce in any unit is 1.30 V,
-in the follower's sink at fast_cold, 2.5 V and -40 C.
+in the follower's sink at fast_cold, 2.5 V and -40 C (dc bench of the
+performance table's run).
 
 Coil Q. The coils are lumped models with a Q of 10 at 2.44 GHz, against 50 and
 more for discrete coils. Lg (5.3 nH) then carries 8.1 ohm in series with the
 source, which adds about 0.65 dB of noise figure by itself, and that is most
-of the 0.7 dB between the core's NFmin (0.92 dB at tt) and the macro's noise
-figure (1.61 dB). A Q of 50 would cost about 0.14 dB. This loss, not the
+of the 0.7 dB between the core's NFmin (0.92 dB at tt, ``make
+noise-params``) and the macro's noise figure (1.61 dB, the performance
+table's run). A Q of 50 would cost about 0.14 dB. This loss, not the
 transistor, dominates the noise figure, so the match has the fewest
 elements that cancel the input reactance: a DC block and one series coil.
 

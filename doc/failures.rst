@@ -162,7 +162,8 @@ Model noise figure read from harmonics
 
 The model's testbench first took the noise as all that was left after the
 fitted fundamental. A noise-free model with a1 = 6.1 V/V and a3 = -45 per V^2
-then read a noise figure of 29.9 dB at -15.5 dBm. Cause: the cubic term's third
+then read a noise figure of 29.9 dB at -15.5 dBm (``model/miyor_lna_tb.sv`` in
+Icarus). Cause: the cubic term's third
 harmonic, and the clip's higher ones, stayed in the residual. Fix: the
 testbench takes out the fundamental and its harmonics up to the ninth, each on
 its own bin of the 100 ns record, and the noise-free model now reads 0.00 dB at
@@ -172,7 +173,8 @@ Follower held at a fixed sink-base voltage
 ------------------------------------------
 
 The model bench first held the follower's sink base at the front's voltage
-from an ideal source. The follower then drew 11.1 mA instead of 6.1 mA, and
+from an ideal source. In ``signoff sim signoff/miyor.toml model --corner tt``
+(core extracted) the follower then drew 11.1 mA instead of 6.1 mA, and
 its gain moved 0.89 dB between the two passes of the interface. Cause: the
 sink's current follows its base voltage exponentially, and the open front
 sits 33 mV higher than the loaded one. Fix: the bench finds the front's sink
@@ -183,7 +185,8 @@ Ideal DC block in the follower's load
 -------------------------------------
 
 The follower's input impedance first hung on the tank through an ideal 1 F
-capacitor. A load of 36.8 - j546.7 ohm then read 36.76 ohm in its own test.
+capacitor. A load of 36.8 - j546.7 ohm then read 36.76 ohm in its own test
+(``tests/test_model_extract.py``).
 Cause: the 1.5e10 S admittance of the block leaves the AC matrix badly
 conditioned, and a 1 nohm resistor does the same. Fix: a 100 pF block whose
 reactance is taken out of the parallel elements behind it. The load now reads
@@ -192,8 +195,8 @@ back within 1e-4.
 Polynomial test source without compression
 ------------------------------------------
 
-The extraction's known-answer source, a B source written with ``v(rfin)^3``,
-gave the same gain at every level, so the fitted a3 was 0.05 instead of -200
+The extraction's known-answer source in ``tests/test_model_extract.py``, a B
+source written with ``v(rfin)^3``, gave the same gain at every level, so the fitted a3 was 0.05 instead of -200
 per V^2. Cause: ngspice's power operator in a B source does not return the
 odd power of a negative base. Fix: the test source multiplies three factors,
 and the fit now recovers a3 within 1 %.

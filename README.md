@@ -68,8 +68,8 @@ corner.
 | Resistor current against the kit's limit (own row) | at most 1 | 0.51 | 0.73 (fast_cold) | not measured |
 
 Le was raised from 0.35 to 0.37 nH after drawing, so that the top of the band
-holds 16 dB in the mismatch run (it read 16.07 dB). That cost 0.15 dB at
-slow_hot. At the crossing fast_cold_wcs, outside CI, the top of the band is
+holds 16 dB in the mismatch run (it read 16.07 dB in the previous whole run,
+at commit 2bdb092). That cost 0.15 dB at slow_hot. At the crossing fast_cold_wcs, outside CI, the top of the band is
 16.53 dB; `doc/crossings.rst` records three attempts and why that stretch
 bound is out of reach with margin on the 13 dB floor, and `signoff/pending`
 lists it. With EN low the extracted core holds its collectors higher than the
