@@ -7,21 +7,6 @@ proc fail {message} {
 
 source [file join [file dirname [info script]] netlist.tcl]
 
-# Read the rows of numbers that wrdata wrote
-proc read_rows {path} {
-    set rows {}
-    foreach line [split [read_text $path] "\n"] {
-        if {[llength $line] == 0 || ![string is double -strict [lindex $line 0]]} {
-            continue
-        }
-        lappend rows $line
-    }
-    if {[llength $rows] < 10} {
-        fail "$path holds [llength $rows] rows"
-    }
-    return $rows
-}
-
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists env($name)]} {
         fail "$name is not set; run this bench through signoff"
@@ -144,7 +129,7 @@ simulate $deck
 set previous {}
 set crossings {}
 set phase_offset 0
-foreach row [read_rows [file join $work loop.txt]] {
+foreach row [data_rows [file join $work loop.txt] 3 10] {
     lassign $row hz re im
     set magnitude [expr {hypot($re, $im)}]
     set phase [expr {atan2($im, $re) * 180 / $pi}]
@@ -183,7 +168,7 @@ if {[llength $crossings] != 1} {
 lassign [lindex $crossings 0] crossing_hz crossing_phase
 
 # Measure the step: its first peak, its decay, and any swing past the final value
-set rows [read_rows [file join $work step.txt]]
+set rows [data_rows [file join $work step.txt] 3 10]
 foreach {column name} {1 ibias 2 line} {
     set times {}
     set after {}

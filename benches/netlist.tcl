@@ -15,6 +15,30 @@ proc write_text {path text} {
     close $channel
 }
 
+# Read the rows of numbers that wrdata wrote
+proc data_rows {path columns minimum} {
+    set rows {}
+    foreach line [split [read_text $path] "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || ![string is double -strict [lindex $line 0]]} {
+            continue
+        }
+        if {[llength $line] != $columns} {
+            fail "$path has a row of [llength $line] columns, not $columns: $line"
+        }
+        foreach number $line {
+            if {![string is double -strict $number]} {
+                fail "$path has '$number' in a row of numbers"
+            }
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] < $minimum} {
+        fail "$path holds [llength $rows] rows, fewer than $minimum"
+    }
+    return $rows
+}
+
 proc words {line} {
     return [regexp -all -inline {\S+} $line]
 }
