@@ -18,7 +18,7 @@ if {[llength $argv] < 3} {
 }
 set runs [lassign $argv doc revision]
 set output [file join $doc datasheet_rows.rst]
-set corners {tt slow_hot slow_cold fast_cold slow_cold_bcs}
+set corners {}
 
 # Name where each configuration's figures come from
 proc source_of {config row} {
@@ -97,13 +97,11 @@ foreach run $runs {
             fail "$run/report.json has no item for the row $row"
         }
         lassign [dict get $items $row] status limit
-        set corner [lindex $where 0]
-        if {$corner ni $corners} {
-            fail "$run/spec/values.csv gives $row at an unknown corner '$where'"
-        }
-        set column $corner
+        set column [lindex $where 0]
         if {[string match "*sample*" $where]} {
             set column mismatch
+        } elseif {$column ni $corners} {
+            lappend corners $column
         }
         set key "$config:$row"
         if {$key ni $order} {
