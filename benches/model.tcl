@@ -17,6 +17,8 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set work $env(SIGNOFF_DIR)
 set header $env(SIGNOFF_HEADER)
 set frequency 2.44e9
+
+# Fit the cubic up to about 1 dB of compression at slow_cold, the lowest IP1dB
 set levels_dbm {-30 -24 -20}
 
 # Split the macro at the follower's input
