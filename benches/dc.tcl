@@ -34,14 +34,15 @@ write_text $circuit "* MIYOR DC bench circuit
 .include $root/circuits/miyor.sp
 
 * feed VCC and IBIAS, each through a 0 V source
-vdd vdd 0 {vdd}
 xsup vdd vccpin supply
 vicc vccpin vcc 0
 xib vdd ibiaspin ibias_source
 viib ibiaspin ibias 0
 
-* hold EN high for 1 us, then low
-ven enable 0 pwl(0 {vlogic} 1u {vlogic} 1.0001u 0)
+* EN high, low for 8 us, high again, then low, and VCC down and up in 100 ns
+* ramps with EN low
+vdd vdd 0 pwl(0 {vdd} 16u {vdd} 16.1u 0 17u 0 17.1u {vdd})
+ven enable 0 pwl(0 {vlogic} 1u {vlogic} 1.0001u 0 9u 0 9.0001u {vlogic} 12u {vlogic} 12.0001u 0)
 ren enable en 1k
 
 * terminate both RF ports
@@ -184,7 +185,7 @@ foreach entry $npn {
     lassign [dict get $entry nets] collector base emitter
     set device "@q.[dict get $entry path].qnpn13g2"
     set line "save"
-    foreach net [list $collector $emitter] {
+    foreach net [lsort -unique [list $collector $base $emitter]] {
         if {$net ne "0"} {
             append line " $net"
         }
@@ -212,7 +213,13 @@ foreach entry $npn {
         "let q${index}_drift_off = 1e3*abs(vce\[off\] - vce\[off_early\])" \
         "let q${index}_ic_on = ic\[on\]" \
         "let q${index}_ib_on = ib\[on\]" \
-        "print q${index}_vce_on q${index}_vce_off q${index}_drift_on q${index}_drift_off q${index}_ic_on q${index}_ib_on"
+        "let veb = [probe $emitter] - [probe $base]" \
+        "let q${index}_veb = vecmax(veb)" \
+        "let q${index}_veb_en_fall = vecmax(veb*(time ge 1u)*(time lt 9u))" \
+        "let q${index}_veb_en_rise = vecmax(veb*(time ge 9u)*(time lt 12u))" \
+        "let q${index}_veb_supply = vecmax(veb*(time ge 12u))" \
+        "print q${index}_vce_on q${index}_vce_off q${index}_drift_on q${index}_drift_off q${index}_ic_on q${index}_ib_on" \
+        "print q${index}_veb q${index}_veb_en_fall q${index}_veb_en_rise q${index}_veb_supply"
 }
 set index 0
 foreach entry $resistors {
@@ -226,6 +233,10 @@ write_text $deck "MIYOR DC operating point, enabled and disabled
 .include $env(SIGNOFF_HEADER)
 .include $circuit
 
+* Gear integration and a tight charge tolerance: without them the step collapses
+* on an npn13G2's self-heating node when EN rises onto the switched-off macro.
+.options method=gear reltol=1e-4 chgtol=1e-16
+
 .control
 set num_threads=1
 set numdgt=10
@@ -233,13 +244,14 @@ set numdgt=10
 * save the terminals and currents that are read
 [join $save_lines "\n"]
 
-* Run the disabled phase for 8 us. The rhigh pull-up charges the rail switch's gate
-* slowly, so the rail needs about 3 us to collapse.
-tran 5n 9u
+* Run each disabled phase for 4 us or more. The rhigh pull-up charges the rail
+* switch's gate slowly, so the rail needs about 3 us to collapse.
+tran 5n 20u
 
-* find the end of each phase, and 0.5 us before it
+* find the end of each enabled and disabled phase, and 0.5 us before it
 let on = floor(mean(time le 1u)*length(time) + 0.5) - 1
-let off = length(time) - 1
+let off = floor(mean(time le 9u)*length(time) + 0.5) - 1
+let restart = floor(mean(time le 12u)*length(time) + 0.5) - 1
 let on_early = floor(mean(time le 0.5u)*length(time) + 0.5) - 1
 let off_early = floor(mean(time le 8.5u)*length(time) + 0.5) - 1
 
@@ -249,12 +261,13 @@ let ibias_on = v(ibias)\[on\]
 let icc_on = i(vicc)\[on\]
 let icc_drift = 1e6*abs(i(vicc)\[on\] - i(vicc)\[on_early\])
 let icc_off = i(vicc)\[off\]
+let icc_restart = i(vicc)\[restart\]
 let iib_on = i(viib)\[on\]
 let vce_helper = [probe $helper_collector]\[on\] - [probe $bias_line]\[on\]
 let vbc_helper = v(ibias)\[on\] - [probe $helper_collector]\[on\]
 let vcc_minus_ibias = v(vcc)\[on\] - v(ibias)\[on\]
 let vbe_follower_off = [probe $follower_base]\[off\] - [probe $follower_emitter]\[off\]
-print vdd_on ibias_on icc_on icc_drift icc_off iib_on
+print vdd_on ibias_on icc_on icc_drift icc_off icc_restart iib_on
 print vce_helper vbc_helper vcc_minus_ibias vbe_follower_off
 
 * read every npn13G2 and resistor
@@ -316,6 +329,33 @@ foreach entry $npn {
 puts "highest Vce with EN high at $worst_on, with EN low at $worst_off"
 set vce_max_v [expr {max($vce_max_on_v, $vce_max_off_v)}]
 
+# Take the highest reverse emitter-base voltage over the whole run
+set veb_reverse_max_v -10
+set index 0
+foreach entry $npn {
+    incr index
+    set veb [value q${index}_veb]
+    if {$veb > $veb_reverse_max_v} {
+        set veb_reverse_max_v $veb
+        set worst_veb $index
+        set worst_veb_path [dict get $entry path]
+    }
+}
+puts [format "highest reverse emitter-base voltage %.3f V at %s (%s): %.3f V after EN falls, %.3f V after EN rises, %.3f V over the VCC ramps" \
+    $veb_reverse_max_v $worst_veb_path [dict get $unit_name $worst_veb_path] \
+    [value q${worst_veb}_veb_en_fall] [value q${worst_veb}_veb_en_rise] [value q${worst_veb}_veb_supply]]
+foreach name {input cascode reference helper diode follower sink other} {
+    set veb_block($name) -10
+}
+set index 0
+foreach entry $npn {
+    incr index
+    set name [dict get $unit_name [dict get $entry path]]
+    set veb_block($name) [expr {max($veb_block($name), [value q${index}_veb])}]
+}
+puts "highest reverse emitter-base voltage of each block: [join [lmap name [array names veb_block] {
+    expr {$veb_block($name) > -10 ? [format "%s %.3f V" $name $veb_block($name)] : [continue]}}] {, }]"
+
 # Hold each resistor's current against the kit's limit for its width
 set limit_ma_per_um {rsil 2.0 rppd 1.2 rhigh 0.6}
 set res_current_ratio_max -1
@@ -355,6 +395,7 @@ set figures [list \
     vce_max_off_v $vce_max_off_v \
     vce_drift_on_mv $vce_drift_on_mv \
     vce_drift_off_mv $vce_drift_off_mv \
+    veb_reverse_max_v $veb_reverse_max_v \
     p_mw [expr {1e3 * $vdd_on * ($icc_on + $iib_on)}] \
     icc_drift_ua [value icc_drift] \
     ibias_ua [expr {1e6 * $iib_on}] \
@@ -368,6 +409,7 @@ set figures [list \
     v_ibias_v [value ibias_on] \
     vcc_minus_ibias_v [value vcc_minus_ibias] \
     i_off_ua [expr {1e6 * [value icc_off]}] \
+    i_restart_ma [expr {1e3 * [value icc_restart]}] \
     vbe_follower_off_v [value vbe_follower_off] \
     res_current_ratio_max $res_current_ratio_max \
     npn_count [llength $npn] \

@@ -45,6 +45,9 @@ xrrb bline refb gnd rhigh w=1u l=49.3u
 * Nx = 1 each: they carry only the bleed and the base currents, 0.1 to 0.2 mA
 xqh hc ibias bline gnd npn13G2 Nx=1
 xqd vcci vcci hc gnd npn13G2 Nx=1
+* discharge across the diode: when the rail falls with EN low, hc follows it
+* down instead of holding the diode's emitter-base junction reverse-biased
+xrhd hc vcci gnd rhigh w=0.5u l=18.4u
 * bleed of about 100 uA sets the helper's output resistance near 250 ohm
 xrbl bline gnd gnd rppd w=1u l=32.4u
 

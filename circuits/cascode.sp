@@ -9,6 +9,11 @@ x5 c cb e gnd npn13G2 Nx=10
 x6 c cb e gnd npn13G2 Nx=10
 x7 c cb e gnd npn13G2 Nx=10
 
+* discharge for the emitter net: with EN low the input stage is off, so casc
+* follows cb down through it instead of holding the units' emitter-base
+* junctions reverse-biased
+xrdis e cb gnd rhigh w=0.5u l=18.4u
+
 * divider at 0.81 of the rail, 1 mA, which keeps the base stiff against its base current
 * 1 um wide, because rsil carries 2 mA per um and the divider draws most at fast_cold
 xrtop vcci cb gnd rsil w=1u l=64.5u

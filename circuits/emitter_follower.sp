@@ -64,8 +64,10 @@ xrs22 se22 gnd gnd rsil w=5u l=4u
 xrs23 se23 gnd gnd rsil w=5u l=4u
 xrs24 se24 gnd gnd rsil w=5u l=4u
 
-* bleed: with EN low the sink is clamped first, so it discharges the emitter and output block
-xrbl fe gnd gnd rhigh w=0.5u l=10u
+* bleed: with EN low the sink is clamped first, so it discharges the emitter and
+* the output block. 5 kohm keeps fe within 0.3 V above the collapsing base at
+* -40 C; at 27 kohm it stayed up to 0.76 V above it.
+xrbl fe gnd gnd rppd w=1u l=19.2u
 
 * output block, 0.5 ns into 50 ohm
 xco fe out cap_cmim w=82u l=82u

@@ -1,0 +1,56 @@
+# Current density of straps and via arrays
+
+# Limits of the SG13G2 process specification, section "Maximum Current Densities"
+# (11 years at 105 C): mA per um of width for the metals, mA a cut for the vias
+array set density_limit {
+    metal1 1.0 metal2 2.0 metal3 2.0 metal4 2.0 metal5 2.0 metal6 15.0 metal7 16.0
+    via1 0.4 via2 0.4 via3 0.4 via4 0.4 via5 1.4 via6 10.0
+}
+set density_target 0.7
+set density_rows {}
+
+# Cut size, space and border of each via layer in Magic's GDS output
+array set cut_rule {
+    via1 {0.19 0.22 0.005} via2 {0.19 0.22 0.005} via3 {0.19 0.22 0.005} via4 {0.19 0.22 0.005}
+    via5 {0.42 0.42 0.1} via6 {0.9 1.06 0.5}
+}
+
+# Count the cuts that Magic writes for a via rectangle
+proc cuts {layer x1 y1 x2 y2} {
+    lassign $::cut_rule($layer) size space border
+    set count 1
+    foreach length [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]] {
+        set count [expr {$count * int(floor(($length - 2 * $border + $space) / ($size + $space) + 1e-9))}]
+    }
+    return $count
+}
+
+# Record a strap of the given width, or a via array of the given cuts, with its current
+proc strap_current {name layer width current_ma} {
+    set limit [expr {$::density_limit($layer) * $width}]
+    lappend ::density_rows [list $name $layer [format "%.2f um" $width] $current_ma $limit]
+}
+
+proc via_current {name layer count current_ma} {
+    set limit [expr {$::density_limit($layer) * $count}]
+    lappend ::density_rows [list $name $layer "$count cuts" $current_ma $limit]
+}
+
+# Print the table and return how many rows are over their limit
+proc density_table {} {
+    set over 0
+    puts [format "current density: %-28s %-7s %-11s %9s %9s %6s" strap layer size "I (mA)" "max (mA)" ratio]
+    foreach row $::density_rows {
+        lassign $row name layer size current limit
+        set ratio [expr {$current / $limit}]
+        set mark ""
+        if {$ratio > 1.0} {
+            set mark " over the limit"
+            incr over
+        } elseif {$ratio > $::density_target} {
+            set mark " over the design target"
+        }
+        puts [format "current density: %-28s %-7s %-11s %9.2f %9.2f %6.2f%s" $name $layer $size $current $limit $ratio $mark]
+    }
+    return $over
+}
