@@ -9,15 +9,24 @@ array set density_limit {
 set density_target 0.7
 set density_rows {}
 
-# Cut size, space and border of each via layer in Magic's GDS output
+# Sheet resistance of each metal at tt in ohm a square (the kit's Magic extraction)
+array set sheet_ohm {
+    metal1 0.110 metal2 0.088 metal3 0.088 metal4 0.088 metal5 0.088 metal6 0.018 metal7 0.011
+}
+
+# Cut size, space and border of each via layer in Magic's GDS output, and for via1 to via4
+# the wider space that Magic uses in an array more than 1.42 um across both ways
 array set cut_rule {
-    via1 {0.19 0.22 0.005} via2 {0.19 0.22 0.005} via3 {0.19 0.22 0.005} via4 {0.19 0.22 0.005}
-    via5 {0.42 0.42 0.1} via6 {0.9 1.06 0.5}
+    via1 {0.19 0.22 0.005 0.29} via2 {0.19 0.22 0.005 0.29} via3 {0.19 0.22 0.005 0.29}
+    via4 {0.19 0.22 0.005 0.29} via5 {0.42 0.42 0.1 0.42} via6 {0.9 1.06 0.5 1.06}
 }
 
 # Count the cuts that Magic writes for a via rectangle
 proc cuts {layer x1 y1 x2 y2} {
-    lassign $::cut_rule($layer) size space border
+    lassign $::cut_rule($layer) size space border large_space
+    if {$x2 - $x1 > 1.42 && $y2 - $y1 > 1.42} {
+        set space $large_space
+    }
     set count 1
     foreach length [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]] {
         set count [expr {$count * int(floor(($length - 2 * $border + $space) / ($size + $space) + 1e-9))}]
@@ -31,6 +40,21 @@ proc strap_current {name layer width current_ma} {
     lappend ::density_rows [list $name $layer [format "%.2f um" $width] $current_ma $limit]
 }
 
+# Record a strap drawn in several metals joined by vias along it, with the current shared
+# between them as their conductance. One width serves for every metal, or each has its own.
+proc stacked_current {name layers widths current_ma} {
+    if {[llength $widths] == 1} {
+        set widths [lrepeat [llength $layers] $widths]
+    }
+    set conductance 0.0
+    foreach layer $layers width $widths {
+        set conductance [expr {$conductance + $width / $::sheet_ohm($layer)}]
+    }
+    foreach layer $layers width $widths {
+        strap_current $name $layer $width [expr {$current_ma * $width / $::sheet_ohm($layer) / $conductance}]
+    }
+}
+
 proc via_current {name layer count current_ma} {
     set limit [expr {$::density_limit($layer) * $count}]
     lappend ::density_rows [list $name $layer "$count cuts" $current_ma $limit]
@@ -39,7 +63,7 @@ proc via_current {name layer count current_ma} {
 # Print the table and return how many rows are over their limit
 proc density_table {} {
     set over 0
-    puts [format "current density: %-28s %-7s %-11s %9s %9s %6s" strap layer size "I (mA)" "max (mA)" ratio]
+    puts [format "current density: %-34s %-7s %-11s %9s %9s %6s" strap layer size "I (mA)" "max (mA)" ratio]
     foreach row $::density_rows {
         lassign $row name layer size current limit
         set ratio [expr {$current / $limit}]
@@ -50,7 +74,7 @@ proc density_table {} {
         } elseif {$ratio > $::density_target} {
             set mark " over the design target"
         }
-        puts [format "current density: %-28s %-7s %-11s %9.2f %9.2f %6.2f%s" $name $layer $size $current $limit $ratio $mark]
+        puts [format "current density: %-34s %-7s %-11s %9.2f %9.2f %6.2f%s" $name $layer $size $current $limit $ratio $mark]
     }
     return $over
 }
