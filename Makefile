@@ -15,27 +15,39 @@ all: characterise
 characterise:
 	tclsh scripts/characterise.tcl $(CORNER) $(BENCHES)
 
-# Drawn core
+# Drawn blocks: the kit's npn13G2 cells, then each block's script in build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-layout: build/layout/miyor_core.gds
+layout: build/layout/miyor_core.gds build/layout/emitter_follower.gds
 
-build/layout/miyor_core.gds: layout/miyor_core.tcl layout/kit_cells.py
-	rm -rf build/layout
+build/layout/npn13g2_nx10.gds: layout/kit_cells.py
 	mkdir -p build/layout
 	cd build/layout && $(PYTHON) ../../layout/kit_cells.py npn .
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/miyor_core.tcl > magic.log 2>&1
+
+build/layout/miyor_core.gds: layout/miyor_core.tcl layout/kit_cells.py build/layout/npn13g2_nx10.gds
+	rm -f $@ build/layout/magic.log
+	cd build/layout && $(MAGIC) ../../layout/miyor_core.tcl > magic.log 2>&1
 	@if grep -i "error\|couldn't\|can't\|invalid" build/layout/magic.log; then \
 	    echo "layout: Magic reported the lines above; see build/layout/magic.log"; exit 1; fi
 	cd build/layout && $(PYTHON) ../../layout/kit_cells.py finish miyor_core.gds
 	@grep "^emitter path" build/layout/magic.log || { echo "layout: no emitter path figure in magic.log"; exit 1; }
 
+build/layout/emitter_follower.gds: layout/emitter_follower.tcl layout/kit_cells.py build/layout/npn13g2_nx10.gds
+	rm -f $@ build/layout/emitter_follower.log
+	cd build/layout && $(MAGIC) ../../layout/emitter_follower.tcl > emitter_follower.log 2>&1
+	@if grep -i "error\|couldn't\|can't\|invalid" build/layout/emitter_follower.log; then \
+	    echo "layout: Magic reported the lines above; see build/layout/emitter_follower.log"; exit 1; fi
+	cd build/layout && $(PYTHON) ../../layout/kit_cells.py finish emitter_follower.gds
+	@grep "^sink emitter path" build/layout/emitter_follower.log || { echo "layout: no sink emitter path figure in emitter_follower.log"; exit 1; }
+
 # Pictures for the documents: the drawn core, then the curves of a whole sign-off run
 SIGNOFF_RUN ?= build/signoff/miyor
 MODEL_CSV ?=
 
-plots: build/layout/miyor_core.gds
+plots: build/layout/miyor_core.gds build/layout/emitter_follower.gds
 	$(PYTHON) scripts/plot_layout.py build/layout/miyor_core.gds doc/layout.png
+	$(PYTHON) scripts/plot_layout.py build/layout/emitter_follower.gds doc/layout_follower.png
 	$(PYTHON) scripts/plot_datasheet.py $(if $(MODEL_CSV),--model $(MODEL_CSV) )$(SIGNOFF_RUN)
 
 # Datasheet tables, model sweeps and curves from the last whole sign-off run

@@ -1,0 +1,358 @@
+# MIYOR emitter follower layout
+
+crashbackups stop
+drc off
+snap internal
+random seed 1
+gds readonly true
+gds rescale false
+gds read npn13g2_nx10.gds
+load emitter_follower -silent
+
+# Drawing helpers, coordinates in um
+# Device sizes are the schematic's, where each has its reason; LVS compares the two.
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Paint the vias from metal level low up to metal level high (6 is TopMetal1, 7 TopMetal2)
+# Each metal is grown past the cuts so that corner cuts meet the endcap rules, and the
+# top metals by 0.5 um for TopVia1 and TopVia2.
+proc stack {x1 y1 x2 y2 low high} {
+    for {set level $low} {$level <= $high} {incr level} {
+        set grow [expr {$level >= 5 && $high >= 6 ? 0.5 : 0.1}]
+        set metal [lindex {- metal1 metal2 metal3 metal4 metal5 metal6 metal7} $level]
+        rect $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+proc tie {x1 y1 x2 y2} {
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect psubdiffcont [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+
+proc place {cell name x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+    identify $name
+    select clear
+}
+
+# Generate a device, then put its origin, its centre, at x y
+proc device {kind name x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$kind $name {*}$args
+    set cell [lindex [lindex [lindex [what -list] 2] 0] 1]
+    delete
+    place $cell $name $x $y
+}
+
+# Resistor with metal1 pads on both heads, bar contacts off (CntB.h1)
+proc resistor {kind name x y w l} {
+    device $kind $name $x $y w $w l $l bar 0 guard 0 vias 0
+    set head [expr {$kind eq "rsil" ? 0.12 : 0.2}]
+    set half [expr {$w / 2.0 - 0.02}]
+    set top [expr {$y + $l / 2.0 + $head}]
+    set bottom [expr {$y - $l / 2.0 - $head}]
+    rect metal1 [expr {$x - $half}] $top [expr {$x + $half}] [expr {$top + 0.8}]
+    rect metal1 [expr {$x - $half}] [expr {$bottom - 0.8}] [expr {$x + $half}] $bottom
+    return [list $top $bottom]
+}
+
+# Cuts that Magic writes in a via rectangle: border, size and space of its cifoutput
+# rules, where via1 to via4 take the wider space once both sides reach 1.42 um
+proc cuts {level x1 y1 x2 y2} {
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    switch $level {
+        5 {lassign {0.1 0.42 0.42} border size space}
+        6 {lassign {0.5 0.9 1.06} border size space}
+        default {
+            set space [expr {$width >= 1.42 && $height >= 1.42 ? 0.29 : 0.22}]
+            lassign [list 0.005 0.19 $space] border size space
+        }
+    }
+    set count 1
+    foreach side [list $width $height] {
+        set count [expr {$count * int(($side - 2 * $border + $space) / ($size + $space) + 1e-9)}]
+    }
+    return $count
+}
+
+# Current density: each strap or via array with its width (um) or cuts and its current (mA)
+# Limits of the process specification: mA per um of metal, mA per cut of via
+set density_limit {metal1 1 metal2 2 metal3 2 metal4 2 metal5 2 metal6 15 metal7 16
+    via1 0.4 via2 0.4 via3 0.4 via4 0.4 via5 1.4 via6 10}
+set density_target 0.7
+set straps {}
+proc carry {name layer size current} {
+    global density_limit straps
+    set limit [expr {[dict get $density_limit $layer] * $size}]
+    lappend straps [list $name $layer $size $current $limit [expr {$current / $limit}]]
+}
+
+proc row {r} {
+    return [expr {20 + 7.6 * $r}]
+}
+
+# Highest follower current: the dc bench at fast_cold, 2.5 V and 125 C reads 8.13 mA with
+# the follower's schematic and 8.19 mA with this layout extracted
+set current 8.2
+set sinks {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24}
+set followers {25 26 27 28}
+set dummies {0 29}
+set unit_follower [expr {$current / [llength $followers]}]
+set unit_sink [expr {$current / [llength $sinks]}]
+
+# Cell outline
+set left 0
+set right 152
+set top 250
+
+# One column of Nx = 10 units: a dummy, the 24 sink units, the 4 follower units, a dummy
+set array_x 28
+foreach r [concat $sinks $followers $dummies] {
+    place npn13g2_nx10 xq_a$r $array_x [row $r]
+}
+
+# Substrate ring and ties on both sides of the column
+tie $left 1 $right 2.2
+tie $left [expr {$top - 1.2}] $right $top
+tie $left 1 [expr {$left + 1.2}] $top
+tie [expr {$right - 1.2}] 1 $right $top
+tie 19 1 20.2 $top
+tie 49 1 50.2 $top
+
+# Array dummies: every terminal to gnd
+foreach r $dummies {
+    set y [row $r]
+    rect metal1 19 [expr {$y - 1.26}] 45.625 [expr {$y + 1.46}]
+}
+
+# Base buses on the left: sinkb for the sink rows, fb for the follower rows
+foreach r [concat $sinks $followers] {
+    set y [row $r]
+    rect metal1 21.5 [expr {$y - 1.26}] 27.1 [expr {$y - 1.02}]
+}
+rect metal1 21.5 [expr {[row 1] - 1.26}] 22.5 [expr {[row 24] - 1.02}]
+rect metal1 21.5 [expr {[row 25] - 1.26}] 22.5 [expr {[row 28] - 1.02}]
+
+# Collectors: a via1 row along each collector strip to a metal2 strap above it
+foreach r [concat $sinks $followers] {
+    set y [row $r]
+    rect via1 27.1 [expr {$y + 1.06}] 45.5 [expr {$y + 1.44}]
+    rect metal2 [expr {$r in $followers ? 9.4 : 27.1}] [expr {$y + 1.06}] 45.5 [expr {$y + 5.0}]
+}
+set y [row 1]
+carry "collector via1, follower row" via1 [cuts 1 27.1 [expr {$y + 1.06}] 45.5 [expr {$y + 1.44}]] $unit_follower
+carry "collector strap, follower row" metal2 3.94 $unit_follower
+carry "collector via1, sink row" via1 [cuts 1 27.1 [expr {$y + 1.06}] 45.5 [expr {$y + 1.44}]] $unit_sink
+carry "collector strap, sink row" metal2 3.94 $unit_sink
+
+# Follower collectors rise at the left end to the vcci strap on TopMetal2
+foreach r $followers {
+    set y [row $r]
+    stack 9.6 [expr {$y + 1.13}] 13.4 [expr {$y + 4.9}] 2 7
+}
+rect metal7 9.1 [expr {[row 25] + 0.63}] 13.9 $top
+rect metal7 $left 240 13.9 246
+foreach level {2 3 4 5 6} {
+    set y [row 25]
+    carry "vcci stack, via$level" via$level [cuts $level 9.6 [expr {$y + 1.13}] 13.4 [expr {$y + 4.9}]] $unit_follower
+}
+carry "vcci strap" metal7 4.8 $current
+carry "vcci to the port" metal7 6 $current
+
+# Follower emitters: a via stack along each emitter strip up to the fe plate on TopMetal1
+# Metal3 to Metal5 stay on the strip, clear of the vcci straps between the rows.
+foreach r $followers {
+    set y [row $r]
+    stack 27.3 [expr {$y - 0.55}] 45.35 [expr {$y + 0.55}] 2 6
+}
+set y [row 25]
+foreach level {2 3 4 5} {
+    carry "emitter stack, via$level" via$level [cuts $level 27.3 [expr {$y - 0.55}] 45.35 [expr {$y + 0.55}]] $unit_follower
+}
+set plate [list 26.5 [expr {[row 25] - 1.6}] 71 [expr {[row 28] + 3.2}]]
+rect metal6 {*}$plate
+lassign $plate - y1 - y2
+carry "fe plate" metal6 [expr {$y2 - $y1}] $current
+
+# Sink collectors: via2 from each strap to the sc plate on metal3
+foreach r $sinks {
+    set y [row $r]
+    rect via2 27.5 [expr {$y + 1.6}] 45.1 [expr {$y + 4.6}]
+}
+set y [row 1]
+carry "collector via2, sink row" via2 [cuts 2 27.5 [expr {$y + 1.6}] 45.1 [expr {$y + 4.6}]] $unit_sink
+rect metal3 27.1 [expr {[row 1] + 1.0}] 45.5 [expr {[row 24] + 4.8}]
+carry "sc plate" metal3 18.4 $current
+
+# Sink collector drop: rppd from fe down to the sc arm
+resistor rppd xrsc 57 208.85 10 2.3
+rect metal1 52.02 205.5 61.98 207.5
+rect metal1 52.02 210.2 61.98 212.2
+stack 52.2 205.6 61.8 207.4 1 3
+stack 52.2 210.3 61.8 212.1 1 6
+rect metal3 45 200.7 62.2 207.5
+carry "sc arm" metal3 6.8 $current
+foreach level {1 2} {
+    carry "drop, sc pad, via$level" via$level [cuts $level 52.2 205.6 61.8 207.4] $current
+}
+foreach level {1 2 3 4 5} {
+    carry "drop, fe pad, via$level" via$level [cuts $level 52.2 210.3 61.8 212.1] $current
+}
+
+# Sink emitters: metal2 out of each unit to its rsil ballast, whose far head joins a
+# finger to the ground stack of its row
+set ballast_x 54
+set stack_box {58.6 65.4}
+lassign $stack_box stack_x1 stack_x2
+foreach r $sinks {
+    set y [row $r]
+    rect metal2 45.5 [expr {$y - 0.785}] 56.48 [expr {$y + 0.77}]
+    rect via1 51.6 [expr {$y - 0.35}] 56.4 [expr {$y + 0.35}]
+    rect metal1 51.52 [expr {$y - 6.3}] $stack_x1 [expr {$y - 4.0}]
+    rect metal2 51.52 [expr {$y - 6.3}] $stack_x1 [expr {$y - 4.0}]
+    rect via1 51.7 [expr {$y - 6.2}] 56.3 [expr {$y - 4.6}]
+    stack $stack_x1 [expr {$y - 7.2}] $stack_x2 [expr {$y - 2.4}] 1 6
+}
+set y [row 1]
+carry "sink emitter strap" metal2 1.555 $unit_sink
+carry "ballast via1" via1 [cuts 1 51.6 [expr {$y - 0.35}] 56.4 [expr {$y + 0.35}]] $unit_sink
+carry "ballast finger" metal1 2.3 $unit_sink
+foreach level {1 2 3 4 5} {
+    carry "ground stack, via$level" via$level [cuts $level $stack_x1 [expr {$y - 7.2}] $stack_x2 [expr {$y - 2.4}]] $unit_sink
+}
+
+# Ground bus: TopMetal1 and TopMetal2 over the sink rows and their stacks, down to the gnd port
+# Slt.c allows 30 um of either without slits, so the bus is held to 29 um.
+set bus [list 37 0 66 [expr {[row 24] - 1.9}]]
+lassign $bus bus_x1 - bus_x2 bus_top
+set bus_width [expr {$bus_x2 - $bus_x1}]
+foreach layer {metal6 metal7 via6} {
+    rect $layer {*}$bus
+}
+carry "ground bus" metal6 $bus_width $current
+carry "ground bus" metal7 $bus_width $current
+carry "ground bus, via6" via6 [cuts 6 {*}$bus] $current
+
+# Substrate ring to the ground bus beside the port
+rect metal1 [expr {$bus_x1 + 1}] 1.2 [expr {$bus_x2 - 1}] 5
+stack [expr {$bus_x1 + 1.1}] 3 [expr {$bus_x2 - 1.1}] 4.9 1 6
+
+# Estimate the sink's emitter path from each ballast to the gnd port, which adds to the
+# ballast's drop. Extraction is capacitance only, so this figure is the only record of it.
+# Via1 to Via4 take 20 ohm a cut and TopVia1 4 ohm (the kit's LEF), metal1 135 and metal2
+# 103 mohm a square, TopMetal1 21 and TopMetal2 14.5. A unit's own part is its finger and
+# stack; the bus is shared, so each segment is weighted by the units whose current it carries.
+set finger_squares [expr {($stack_x1 - $ballast_x) / 2.3}]
+set r_finger [expr {1.0 / (1.0 / (0.135 * $finger_squares) + 1.0 / (0.103 * $finger_squares))}]
+set y [row 1]
+set r_stack 0.0
+foreach level {1 2 3 4} {
+    set r_stack [expr {$r_stack + 20.0 / [cuts $level $stack_x1 [expr {$y - 7.2}] $stack_x2 [expr {$y - 2.4}]]}]
+}
+set r_stack [expr {$r_stack + 4.0 / [cuts 5 $stack_x1 [expr {$y - 7.2}] $stack_x2 [expr {$y - 2.4}]]}]
+set bus_siemens_um [expr {$bus_width / 0.021 + $bus_width / 0.0145}]
+set count [llength $sinks]
+set drop 0.0
+set total 0.0
+set previous 0.0
+foreach r $sinks {
+    set tap [expr {[row $r] - 4.8}]
+    set units_below [expr {$count - [lsearch $sinks $r]}]
+    set drop [expr {$drop + ($tap - $previous) / $bus_siemens_um * $units_below}]
+    set total [expr {$total + $drop}]
+    set previous $tap
+}
+set r_shared [expr {$total / $count / $count}]
+set r_own [expr {$r_finger + $r_stack}]
+set r_path [expr {$r_own + $r_shared * $count}]
+puts [format "sink emitter path: finger %.3f ohm, stack %.3f ohm, TopMetal bus %.4f ohm shared (%.3f ohm at %d units), total %.3f ohm a unit" \
+    $r_finger $r_stack $r_shared [expr {$r_shared * $count}] $count $r_path]
+
+# Ballast: the reference's drop at ten times its current, less the path
+# The core's reference ballast is rppd 5 by 1.2 um (260 ohm a square over w + 0.006 um and
+# 35 ohm um at each head); the sink's is rsil 5 um wide (7 ohm a square over w + 0.01 um,
+# 4.5 ohm um at each head).
+# The finger meets the ballast's far head only for l from 2.6 to 3.3 um; move it with l.
+set r_reference [expr {260 * 1.2 / 5.006 + 2 * 35 / 5.0}]
+set r_heads [expr {2 * 4.5 / 5.0}]
+set r_ballast [expr {$r_reference / 10 - $r_path}]
+set ballast_l [expr {round(($r_ballast - $r_heads) * 5.01 / 7 * 100) / 100.0}]
+set drop [expr {0.25 * (7 * $ballast_l / 5.01 + $r_heads + $r_path)}]
+puts [format "sink ballast: %.2f ohm, the reference's %.2f ohm over ten less the path, rsil 5 by %.2f um; %.3f mV at 250 uA against the reference's %.3f mV at 25 uA" \
+    $r_ballast $r_reference $ballast_l $drop [expr {0.025 * $r_reference}]]
+foreach r $sinks {
+    set y [row $r]
+    resistor rsil xrs_$r $ballast_x [expr {$y - 0.52 - $ballast_l / 2.0}] 5 $ballast_l
+}
+
+# Base stopper from the in port to the fb bus
+lassign [resistor rsil xrst 5 219.5 2 8.5] stopper_top stopper_bottom
+rect metal1 4.02 $stopper_top 18 [expr {$stopper_top + 0.8}]
+rect via1 17.2 [expr {$stopper_top + 0.1}] 17.9 [expr {$stopper_top + 0.7}]
+rect metal2 17.1 $stopper_top 22.5 [expr {$stopper_top + 0.8}]
+rect via1 21.6 [expr {$stopper_top + 0.1}] 22.4 [expr {$stopper_top + 0.7}]
+rect metal1 3.5 211.3 6.5 $stopper_bottom
+stack 3.6 211.4 6.4 213.6 1 6
+rect metal6 $left 209 6.9 214.1
+
+# Bleed from fe to the ground stack of the top sink row
+resistor rhigh xrbl 65 222 0.5 10
+rect metal1 64.4 227.2 65.6 229.8
+stack 64.5 228.3 65.5 229.7 1 6
+rect metal1 64.77 [expr {[row 24] - 3}] 65.23 216.8
+
+# Output block: fe on its metal5 bottom plate, which faces the substrate, out on its
+# TopMetal1 top plate; the block hangs from its top left corner beside the fe plate
+set block 75
+set block_x [expr {73.5 + $block / 2.0}]
+set block_y [expr {237.5 - $block / 2.0}]
+device cap_cmim xco $block_x $block_y w $block l $block lmax 75 wmax 75
+rect metal5 66.5 $y1 75 $y2
+stack 67 [expr {$y1 + 0.6}] 70.5 [expr {$y2 - 0.6}] 5 6
+carry "fe to the output block, via5" via5 [cuts 5 67 [expr {$y1 + 0.6}] 70.5 [expr {$y2 - 0.6}]] $current
+rect metal6 [expr {$block_x + $block / 2.0 - 2.2}] 231 $right 236.5
+carry "out to the port" metal6 5.5 $current
+
+# sinkb to the left edge
+rect via1 21.6 103.7 22.4 104.3
+rect metal2 $left 103.6 22.5 104.4
+
+# Current density table; no GDS is written while a strap is over the design target
+puts [format "current density at %.1f mA, target %d %% of the limit" $current [expr {int(100 * $density_target)}]]
+puts [format "%-34s %-7s %8s %8s %8s %6s" strap layer um/cuts mA limit ratio]
+set over {}
+foreach strap $straps {
+    lassign $strap name layer size load limit ratio
+    puts [format "%-34s %-7s %8s %8.3f %8.2f %6.3f" $name $layer [format %g $size] $load $limit $ratio]
+    if {$ratio > $density_target} {
+        lappend over $name
+    }
+}
+if {[llength $over]} {
+    puts "error: current density over [expr {int(100 * $density_target)}] % of the limit in: [join $over {, }]"
+    quit -noprompt
+}
+
+# Ports in the schematic's order
+pin in metal6 $left 209 [expr {$left + 2}] 214
+pin out metal6 [expr {$right - 2}] 231 $right 236.5
+pin vcci metal7 $left 240 [expr {$left + 2}] 246
+pin sinkb metal2 $left 103.6 [expr {$left + 2}] 104.4
+pin gnd metal7 $bus_x1 0 $bus_x2 2
+
+gds write emitter_follower.gds
+quit -noprompt
