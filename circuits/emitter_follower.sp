@@ -38,41 +38,40 @@ xs22 sc sinkb se22 gnd npn13G2 Nx=10
 xs23 sc sinkb se23 gnd npn13G2 Nx=10
 xs24 sc sinkb se24 gnd npn13G2 Nx=10
 
-* ballast: about the reference's drop, at ten times its current
-xrs1 se1 gnd gnd rsil w=5u l=4u
-xrs2 se2 gnd gnd rsil w=5u l=4u
-xrs3 se3 gnd gnd rsil w=5u l=4u
-xrs4 se4 gnd gnd rsil w=5u l=4u
-xrs5 se5 gnd gnd rsil w=5u l=4u
-xrs6 se6 gnd gnd rsil w=5u l=4u
-xrs7 se7 gnd gnd rsil w=5u l=4u
-xrs8 se8 gnd gnd rsil w=5u l=4u
-xrs9 se9 gnd gnd rsil w=5u l=4u
-xrs10 se10 gnd gnd rsil w=5u l=4u
-xrs11 se11 gnd gnd rsil w=5u l=4u
-xrs12 se12 gnd gnd rsil w=5u l=4u
-xrs13 se13 gnd gnd rsil w=5u l=4u
-xrs14 se14 gnd gnd rsil w=5u l=4u
-xrs15 se15 gnd gnd rsil w=5u l=4u
-xrs16 se16 gnd gnd rsil w=5u l=4u
-xrs17 se17 gnd gnd rsil w=5u l=4u
-xrs18 se18 gnd gnd rsil w=5u l=4u
-xrs19 se19 gnd gnd rsil w=5u l=4u
-xrs20 se20 gnd gnd rsil w=5u l=4u
-xrs21 se21 gnd gnd rsil w=5u l=4u
-xrs22 se22 gnd gnd rsil w=5u l=4u
-xrs23 se23 gnd gnd rsil w=5u l=4u
-xrs24 se24 gnd gnd rsil w=5u l=4u
+* ballast: the reference's 1.9 mV at ten times its current, less the 1.36 ohm that
+* the drawn path to gnd adds to each unit (layout script)
+xrs1 se1 gnd gnd rsil w=5u l=3.2u
+xrs2 se2 gnd gnd rsil w=5u l=3.2u
+xrs3 se3 gnd gnd rsil w=5u l=3.2u
+xrs4 se4 gnd gnd rsil w=5u l=3.2u
+xrs5 se5 gnd gnd rsil w=5u l=3.2u
+xrs6 se6 gnd gnd rsil w=5u l=3.2u
+xrs7 se7 gnd gnd rsil w=5u l=3.2u
+xrs8 se8 gnd gnd rsil w=5u l=3.2u
+xrs9 se9 gnd gnd rsil w=5u l=3.2u
+xrs10 se10 gnd gnd rsil w=5u l=3.2u
+xrs11 se11 gnd gnd rsil w=5u l=3.2u
+xrs12 se12 gnd gnd rsil w=5u l=3.2u
+xrs13 se13 gnd gnd rsil w=5u l=3.2u
+xrs14 se14 gnd gnd rsil w=5u l=3.2u
+xrs15 se15 gnd gnd rsil w=5u l=3.2u
+xrs16 se16 gnd gnd rsil w=5u l=3.2u
+xrs17 se17 gnd gnd rsil w=5u l=3.2u
+xrs18 se18 gnd gnd rsil w=5u l=3.2u
+xrs19 se19 gnd gnd rsil w=5u l=3.2u
+xrs20 se20 gnd gnd rsil w=5u l=3.2u
+xrs21 se21 gnd gnd rsil w=5u l=3.2u
+xrs22 se22 gnd gnd rsil w=5u l=3.2u
+xrs23 se23 gnd gnd rsil w=5u l=3.2u
+xrs24 se24 gnd gnd rsil w=5u l=3.2u
 
 * bleed: with EN low the sink is clamped first, so it discharges the emitter and
 * the output block. 5 kohm keeps fe within 0.3 V above the collapsing base at
 * -40 C; at 27 kohm it stayed up to 0.76 V above it.
 xrbl fe gnd gnd rppd w=1u l=19.2u
 
-* output block, 0.5 ns into 50 ohm
-xco fe out cap_cmim w=82u l=82u
+* output block, 0.42 ns into 50 ohm: the largest single cmim, since MIM.g allows 5625 um2
+* Top plate on out, so the bottom plate's 50 fF to substrate loads the low-impedance fe instead.
+xco out fe cap_cmim w=75u l=75u
 
-* wire loads
-xwb fb gnd cparasitic c=20f
-xwe fe gnd cparasitic c=30f
 .ends emitter_follower
