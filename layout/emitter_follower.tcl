@@ -8,6 +8,7 @@ gds readonly true
 gds rescale false
 gds read npn13g2_nx10.gds
 load emitter_follower -silent
+source [file join [file dirname [info script]] current_density.tcl]
 
 # Drawing helpers, coordinates in um
 # Device sizes are the schematic's, where each has its reason; LVS compares the two.
@@ -69,50 +70,21 @@ proc resistor {kind name x y w l} {
     return [list $top $bottom]
 }
 
-# Cuts that Magic writes in a via rectangle: border, size and space of its cifoutput
-# rules, where via1 to via4 take the wider space once both sides reach 1.42 um
-proc cuts {level x1 y1 x2 y2} {
-    set width [expr {$x2 - $x1}]
-    set height [expr {$y2 - $y1}]
-    switch $level {
-        5 {lassign {0.1 0.42 0.42} border size space}
-        6 {lassign {0.5 0.9 1.06} border size space}
-        default {
-            set space [expr {$width >= 1.42 && $height >= 1.42 ? 0.29 : 0.22}]
-            lassign [list 0.005 0.19 $space] border size space
-        }
-    }
-    set count 1
-    foreach side [list $width $height] {
-        set count [expr {$count * int(($side - 2 * $border + $space) / ($size + $space) + 1e-9)}]
-    }
-    return $count
-}
-
-# Current density: each strap or via array with its width (um) or cuts and its current (mA)
-# Limits of the process specification: mA per um of metal, mA per cut of via
-set density_limit {metal1 1 metal2 2 metal3 2 metal4 2 metal5 2 metal6 15 metal7 16
-    via1 0.4 via2 0.4 via3 0.4 via4 0.4 via5 1.4 via6 10}
-set density_target 0.7
-set straps {}
-proc carry {name layer size current} {
-    global density_limit straps
-    set limit [expr {[dict get $density_limit $layer] * $size}]
-    lappend straps [list $name $layer $size $current $limit [expr {$current / $limit}]]
-}
-
 proc row {r} {
     return [expr {20 + 7.6 * $r}]
 }
 
-# Highest follower current: the dc bench at fast_cold, 2.5 V and 125 C reads 8.13 mA with
-# the follower's schematic and 8.19 mA with this layout extracted
-set current 8.2
+# Highest currents in mA: the sink's is the dc bench's at fast_cold, 2.5 V and 125 C
+# (8.13 mA on the schematic); the bleed's is its most, 2 V over 5 kohm. The follower
+# units, fe and the ground bus carry both.
+set sink_ma 8.2
+set bleed_ma 0.4
+set current [expr {$sink_ma + $bleed_ma}]
 set sinks {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24}
 set followers {25 26 27 28}
 set dummies {0 29}
 set unit_follower [expr {$current / [llength $followers]}]
-set unit_sink [expr {$current / [llength $sinks]}]
+set unit_sink [expr {$sink_ma / [llength $sinks]}]
 
 # Cell outline
 set left 0
@@ -154,10 +126,10 @@ foreach r [concat $sinks $followers] {
     rect metal2 [expr {$r in $followers ? 9.4 : 27.1}] [expr {$y + 1.06}] 45.5 [expr {$y + 5.0}]
 }
 set y [row 1]
-carry "collector via1, follower row" via1 [cuts 1 27.1 [expr {$y + 1.06}] 45.5 [expr {$y + 1.44}]] $unit_follower
-carry "collector strap, follower row" metal2 3.94 $unit_follower
-carry "collector via1, sink row" via1 [cuts 1 27.1 [expr {$y + 1.06}] 45.5 [expr {$y + 1.44}]] $unit_sink
-carry "collector strap, sink row" metal2 3.94 $unit_sink
+via_current "collector via1, follower row" via1 [cuts via1 27.1 [expr {$y + 1.06}] 45.5 [expr {$y + 1.44}]] $unit_follower
+strap_current "collector strap, follower row" metal2 3.94 $unit_follower
+via_current "collector via1, sink row" via1 [cuts via1 27.1 [expr {$y + 1.06}] 45.5 [expr {$y + 1.44}]] $unit_sink
+strap_current "collector strap, sink row" metal2 3.94 $unit_sink
 
 # Follower collectors rise at the left end to the vcci strap on TopMetal2
 foreach r $followers {
@@ -168,10 +140,10 @@ rect metal7 9.1 [expr {[row 25] + 0.63}] 13.9 $top
 rect metal7 $left 240 13.9 246
 foreach level {2 3 4 5 6} {
     set y [row 25]
-    carry "vcci stack, via$level" via$level [cuts $level 9.6 [expr {$y + 1.13}] 13.4 [expr {$y + 4.9}]] $unit_follower
+    via_current "vcci stack, via$level" via$level [cuts via$level 9.6 [expr {$y + 1.13}] 13.4 [expr {$y + 4.9}]] $unit_follower
 }
-carry "vcci strap" metal7 4.8 $current
-carry "vcci to the port" metal7 6 $current
+strap_current "vcci strap" metal7 4.8 $current
+strap_current "vcci to the port" metal7 6 $current
 
 # Follower emitters: a via stack along each emitter strip up to the fe plate on TopMetal1
 # Metal3 to Metal5 stay on the strip, clear of the vcci straps between the rows.
@@ -181,12 +153,12 @@ foreach r $followers {
 }
 set y [row 25]
 foreach level {2 3 4 5} {
-    carry "emitter stack, via$level" via$level [cuts $level 27.3 [expr {$y - 0.55}] 45.35 [expr {$y + 0.55}]] $unit_follower
+    via_current "emitter stack, via$level" via$level [cuts via$level 27.3 [expr {$y - 0.55}] 45.35 [expr {$y + 0.55}]] $unit_follower
 }
 set plate [list 26.5 [expr {[row 25] - 1.6}] 71 [expr {[row 28] + 3.2}]]
 rect metal6 {*}$plate
 lassign $plate - y1 - y2
-carry "fe plate" metal6 [expr {$y2 - $y1}] $current
+strap_current "fe plate" metal6 [expr {$y2 - $y1}] $current
 
 # Sink collectors: via2 from each strap to the sc plate on metal3
 foreach r $sinks {
@@ -194,9 +166,9 @@ foreach r $sinks {
     rect via2 27.5 [expr {$y + 1.6}] 45.1 [expr {$y + 4.6}]
 }
 set y [row 1]
-carry "collector via2, sink row" via2 [cuts 2 27.5 [expr {$y + 1.6}] 45.1 [expr {$y + 4.6}]] $unit_sink
+via_current "collector via2, sink row" via2 [cuts via2 27.5 [expr {$y + 1.6}] 45.1 [expr {$y + 4.6}]] $unit_sink
 rect metal3 27.1 [expr {[row 1] + 1.0}] 45.5 [expr {[row 24] + 4.8}]
-carry "sc plate" metal3 18.4 $current
+strap_current "sc plate" metal3 18.4 $sink_ma
 
 # Sink collector drop: rppd from fe down to the sc arm
 resistor rppd xrsc 57 208.85 10 2.3
@@ -205,12 +177,12 @@ rect metal1 52.02 210.2 61.98 212.2
 stack 52.2 205.6 61.8 207.4 1 3
 stack 52.2 210.3 61.8 212.1 1 6
 rect metal3 45 200.7 62.2 207.5
-carry "sc arm" metal3 6.8 $current
+strap_current "sc arm" metal3 6.8 $sink_ma
 foreach level {1 2} {
-    carry "drop, sc pad, via$level" via$level [cuts $level 52.2 205.6 61.8 207.4] $current
+    via_current "drop, sc pad, via$level" via$level [cuts via$level 52.2 205.6 61.8 207.4] $sink_ma
 }
 foreach level {1 2 3 4 5} {
-    carry "drop, fe pad, via$level" via$level [cuts $level 52.2 210.3 61.8 212.1] $current
+    via_current "drop, fe pad, via$level" via$level [cuts via$level 52.2 210.3 61.8 212.1] $sink_ma
 }
 
 # Sink emitters: metal2 out of each unit to its rsil ballast, whose far head joins a
@@ -228,11 +200,11 @@ foreach r $sinks {
     stack $stack_x1 [expr {$y - 7.2}] $stack_x2 [expr {$y - 2.4}] 1 6
 }
 set y [row 1]
-carry "sink emitter strap" metal2 1.555 $unit_sink
-carry "ballast via1" via1 [cuts 1 51.6 [expr {$y - 0.35}] 56.4 [expr {$y + 0.35}]] $unit_sink
-carry "ballast finger" metal1 2.3 $unit_sink
+strap_current "sink emitter strap" metal2 1.555 $unit_sink
+via_current "ballast via1" via1 [cuts via1 51.6 [expr {$y - 0.35}] 56.4 [expr {$y + 0.35}]] $unit_sink
+strap_current "ballast finger" metal1 2.3 $unit_sink
 foreach level {1 2 3 4 5} {
-    carry "ground stack, via$level" via$level [cuts $level $stack_x1 [expr {$y - 7.2}] $stack_x2 [expr {$y - 2.4}]] $unit_sink
+    via_current "ground stack, via$level" via$level [cuts via$level $stack_x1 [expr {$y - 7.2}] $stack_x2 [expr {$y - 2.4}]] $unit_sink
 }
 
 # Ground bus: TopMetal1 and TopMetal2 over the sink rows and their stacks, down to the gnd port
@@ -243,9 +215,9 @@ set bus_width [expr {$bus_x2 - $bus_x1}]
 foreach layer {metal6 metal7 via6} {
     rect $layer {*}$bus
 }
-carry "ground bus" metal6 $bus_width $current
-carry "ground bus" metal7 $bus_width $current
-carry "ground bus, via6" via6 [cuts 6 {*}$bus] $current
+strap_current "ground bus" metal6 $bus_width $current
+strap_current "ground bus" metal7 $bus_width $current
+via_current "ground bus, via6" via6 [cuts via6 {*}$bus] $current
 
 # Substrate ring to the ground bus beside the port
 rect metal1 [expr {$bus_x1 + 1}] 1.2 [expr {$bus_x2 - 1}] 5
@@ -261,9 +233,9 @@ set r_finger [expr {1.0 / (1.0 / (0.135 * $finger_squares) + 1.0 / (0.103 * $fin
 set y [row 1]
 set r_stack 0.0
 foreach level {1 2 3 4} {
-    set r_stack [expr {$r_stack + 20.0 / [cuts $level $stack_x1 [expr {$y - 7.2}] $stack_x2 [expr {$y - 2.4}]]}]
+    set r_stack [expr {$r_stack + 20.0 / [cuts via$level $stack_x1 [expr {$y - 7.2}] $stack_x2 [expr {$y - 2.4}]]}]
 }
-set r_stack [expr {$r_stack + 4.0 / [cuts 5 $stack_x1 [expr {$y - 7.2}] $stack_x2 [expr {$y - 2.4}]]}]
+set r_stack [expr {$r_stack + 4.0 / [cuts via5 $stack_x1 [expr {$y - 7.2}] $stack_x2 [expr {$y - 2.4}]]}]
 set bus_siemens_um [expr {$bus_width / 0.021 + $bus_width / 0.0145}]
 set count [llength $sinks]
 set drop 0.0
@@ -310,10 +282,11 @@ stack 3.6 211.4 6.4 213.6 1 6
 rect metal6 $left 209 6.9 214.1
 
 # Bleed from fe to the ground stack of the top sink row
-resistor rhigh xrbl 65 222 0.5 10
-rect metal1 64.4 227.2 65.6 229.8
+lassign [resistor rppd xrbl 65 217.4 1 19.2] bleed_top bleed_bottom
+rect metal1 64.4 $bleed_top 65.6 229.8
 stack 64.5 228.3 65.5 229.7 1 6
-rect metal1 64.77 [expr {[row 24] - 3}] 65.23 216.8
+rect metal1 64.52 [expr {[row 24] - 3}] 65.48 $bleed_bottom
+strap_current "bleed to the ground stack" metal1 0.96 $bleed_ma
 
 # Output block: fe on its metal5 bottom plate, which faces the substrate, out on its
 # TopMetal1 top plate; the block hangs from its top left corner beside the fe plate
@@ -323,27 +296,17 @@ set block_y [expr {237.5 - $block / 2.0}]
 device cap_cmim xco $block_x $block_y w $block l $block lmax 75 wmax 75
 rect metal5 66.5 $y1 75 $y2
 stack 67 [expr {$y1 + 0.6}] 70.5 [expr {$y2 - 0.6}] 5 6
-carry "fe to the output block, via5" via5 [cuts 5 67 [expr {$y1 + 0.6}] 70.5 [expr {$y2 - 0.6}]] $current
+via_current "fe to the output block, via5" via5 [cuts via5 67 [expr {$y1 + 0.6}] 70.5 [expr {$y2 - 0.6}]] $current
 rect metal6 [expr {$block_x + $block / 2.0 - 2.2}] 231 $right 236.5
-carry "out to the port" metal6 5.5 $current
+strap_current "out to the port" metal6 5.5 $current
 
 # sinkb to the left edge
 rect via1 21.6 103.7 22.4 104.3
 rect metal2 $left 103.6 22.5 104.4
 
-# Current density table; no GDS is written while a strap is over the design target
-puts [format "current density at %.1f mA, target %d %% of the limit" $current [expr {int(100 * $density_target)}]]
-puts [format "%-34s %-7s %8s %8s %8s %6s" strap layer um/cuts mA limit ratio]
-set over {}
-foreach strap $straps {
-    lassign $strap name layer size load limit ratio
-    puts [format "%-34s %-7s %8s %8.3f %8.2f %6.3f" $name $layer [format %g $size] $load $limit $ratio]
-    if {$ratio > $density_target} {
-        lappend over $name
-    }
-}
-if {[llength $over]} {
-    puts "error: current density over [expr {int(100 * $density_target)}] % of the limit in: [join $over {, }]"
+# Current density table, and no GDS while a strap or via array is over its limit
+if {[density_table] > 0} {
+    puts "error: a strap or via array in the table above is over its current limit, so no GDS is written"
     quit -noprompt
 }
 
