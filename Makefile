@@ -54,7 +54,7 @@ plots: build/layout/miyor_core.gds build/layout/emitter_follower.gds
 REVISION ?= $(shell git rev-parse --short HEAD)
 datasheet:
 	tclsh scripts/model_sweeps.tcl --run $(SIGNOFF_RUN) --revision $(REVISION)
-	tclsh scripts/datasheet_table.tcl doc $(REVISION) $(SIGNOFF_RUN) build/signoff/miyor_core
+	tclsh scripts/datasheet_table.tcl doc $(REVISION) $(SIGNOFF_RUN) build/signoff/miyor_core build/signoff/emitter_follower
 	$(MAKE) plots MODEL_CSV=build/model_sweeps/compression.csv
 
 # Test command: unit tests, the layout, then every configuration, whole
