@@ -46,7 +46,8 @@ xrrb bline refb gnd rhigh w=1u l=49.3u
 xqh hc ibias bline gnd npn13G2 Nx=1
 xqd vcci vcci hc gnd npn13G2 Nx=1
 * discharge across the diode: when the rail falls with EN low, hc follows it
-* down instead of holding the diode's emitter-base junction reverse-biased
+* down instead of holding the diode's emitter-base junction reverse-biased;
+* 50 kohm draws only about 16 uA with EN high, where a Vbe stands across it
 xrhd hc vcci gnd rhigh w=0.5u l=18.4u
 * bleed of about 100 uA sets the helper's output resistance near 250 ohm
 xrbl bline gnd gnd rppd w=1u l=32.4u

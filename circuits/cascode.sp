@@ -11,7 +11,8 @@ x7 c cb e gnd npn13G2 Nx=10
 
 * discharge for the emitter net: with EN low the input stage is off, so casc
 * follows cb down through it instead of holding the units' emitter-base
-* junctions reverse-biased
+* junctions reverse-biased; 50 kohm draws only about 16 uA with EN high, where
+* a Vbe stands across it
 xrdis e cb gnd rhigh w=0.5u l=18.4u
 
 * divider at 0.81 of the rail, 1 mA, which keeps the base stiff against its base current

@@ -53,27 +53,33 @@ enable              bias.sp                EN drives a 10 um HV NMOS with a 60 k
                                            PMOS rail switch (VCC to vcci, about 6 ohm) and two HV NMOS clamps,
                                            on the IBIAS pin and on the bias line. With EN low the rail vcci
                                            discharges through the divider, so no collector holds any voltage.
+                                           A 50 k rhigh from the helper's collector hc to vcci lets hc fall with
+                                           the rail, so the diode's emitter-base junction is not held reversed.
 input_stage         input_stage.sp         14 units of npn13G2 Nx=10 at 3.5 mA, mirror ratio 17.5. The unit
                                            count puts Re(Zopt) at 50 ohm at the mirror's current density.
 cascode             cascode.sp             7 units Nx=10, rsil divider at 0.81 of vcci (1 mA, 1 um wide), 37 pF
-                                           cmim base decoupling.
+                                           cmim base decoupling. A 50 k rhigh from the emitter net casc to cb
+                                           lets casc follow the base down when EN falls.
 tuned_load          tuned_load.sp          cmim tank, rsil across the tank and a long rsil in series with Lload
                                            that carries a little more of the loss, so that rsil's corner and
                                            temperature leave the gain near its maximum, and the 22 pF rail
                                            decoupling.
 emitter_follower    emitter_follower.sp    4 units Nx=10 at 6 mA with an rsil base stopper. Sink of 24 units
                                            Nx=10 (ratio 30) with rsil ballast of about the same drop and an rppd of
-                                           0.4 V in its collector. cmim output block, and a 30 k rhigh bleed that
-                                           discharges the emitter with EN low.
+                                           0.4 V in its collector. Output block: one cmim 75 um square, the
+                                           largest that MIM.g allows. A 5 k rppd bleed discharges the emitter
+                                           with EN low, fast enough to keep it within 0.4 V of the falling base.
 coils               coil.sp                ideal L with series R = 2 pi 2.44 GHz L / 10 (Lg 5.3, Le 0.37 and
                                            Lload 1.2 nH). Lload is large against the tank cmim, so the loaded Q
                                            is about 2.
 macro               miyor.sp               DC block, Lg, miyor_core, Le, Lload and the follower.
 ==================  =====================  ====================================================================
 
-The drawn core (miyor_core) holds bias, input_stage, cascode and tuned_load,
-and every bench simulates it from its extracted layout. The coils and the
-follower stay schematic. Before the core was drawn, its schematic carried the
+The drawn core (miyor_core) holds bias, input_stage, cascode and tuned_load;
+the follower (emitter_follower) is drawn on its own. Every bench of
+``signoff/miyor.toml`` simulates both from their extracted layouts, joined by
+``circuits/miyor.sp``; only the coils, the DC block and the match stay
+schematic. Before the core was drawn, its schematic carried the
 floorplan's estimate of the base bus on rfb (80 fF to ground, 15 fF each to
 emit and casc), and the match was first tuned with it. The extraction gives
 69 fF on rfb in all, and Lg was set again on the extracted core.
@@ -126,22 +132,78 @@ vcc       top        Metal4
 gnd       bottom     Metal1, on the substrate ring
 ========  =========  =====================================
 
+``layout/emitter_follower.tcl`` places the follower in the same way
+(``build/layout/emitter_follower.gds``).
+
+- One column of Nx=10 units: a dummy, the 24 sink units, the 4 follower units
+  and a dummy, with substrate ties on both sides of the column and a ring
+  round the cell.
+- The bases join metal1 buses on the left, sinkb for the sink rows and fb for
+  the follower rows; fb is fed through the rsil base stopper from the in port.
+- Each collector strip has a row of via1 to a metal2 strap. The follower
+  collectors rise at the left end to a TopMetal2 strap on vcci; the sink
+  collectors join a Metal3 plate (sc), which meets the rppd collector drop
+  above the array.
+- The follower emitters rise through via stacks to a TopMetal1 plate (fe),
+  which is also the bottom-plate feed of the output block, a cmim 75 um
+  square to the right of the array whose top plate runs to the out port.
+- Each sink emitter runs in metal2 to its own rsil ballast, whose far head
+  joins a ground stack; a 29 um TopMetal1 and TopMetal2 bus over those
+  stacks runs to the gnd port at the bottom edge. The script computes the
+  sink's emitter path from the drawing (1.36 ohm a unit, most of it the via
+  stack) and sizes the ballast for the reference's drop less that path.
+- The 5 k rppd bleed runs from fe down to the ground stack of the top sink
+  row.
+
+========  =========  =====================================
+Port      Edge       Layer
+========  =========  =====================================
+in        left       TopMetal1
+out       right      TopMetal1
+vcci      left       TopMetal2
+sinkb     left       Metal2
+gnd       bottom     TopMetal2
+========  =========  =====================================
+
+Current density
+~~~~~~~~~~~~~~~
+
+Both scripts source ``layout/current_density.tcl``. Each strap and via array
+that carries supply, stage, emitter, divider or output current is recorded
+with the dc bench's highest current through it: 14.5 mA of supply, 4.96 mA in
+the input stage and cascode and 1.52 mA in the divider in the core; 8.2 mA in
+the sink and up to 0.4 mA in the bleed in the follower (fast_cold, 2.5 V,
+125 C, or -40 C for the divider). The limits are those of the SG13G2 process
+specification, section "Maximum Current Densities": 1 mA per um of Metal1,
+2 mA per um of Metal2 to Metal5, 15 and 16 mA per um of TopMetal1 and
+TopMetal2, and 0.4, 1.4 and 10 mA per cut of Via1 to Via4, TopVia1 and
+TopVia2. A strap drawn in several metals with vias along it shares its
+current by their sheet conductance. The script prints the table (width or
+cuts, current, limit and ratio) in its log, marks a row above the design
+target of 70 % of the limit, and writes no GDS when a row is over the limit.
+In ``make layout`` at this revision the highest ratios are 0.59 in the core
+(the metal1 ground tie beside the reference) and 0.60 in the follower (the
+Metal3 arm from the sink's collectors to the rppd drop).
+
 Budgets
 -------
 
 The design column comes from the sparam, noise and dc benches at tt in the
-whole ``signoff run signoff/miyor.toml`` of this revision, with the core
-extracted.
+whole ``signoff run signoff/miyor.toml`` at commit 7a8b57a (``make
+signoff``), with both blocks extracted.
 
 =====================  ===============================  ============================================================
 Quantity               Limit                            Design at tt
 =====================  ===============================  ============================================================
-Supply current         36 mW at tt                      11.0 mA (26.3 mW): input 3.5, follower 6, divider 1.0,
-                                                        helper 0.1, enable 0.04, bleed 0.05, IBIAS 0.2
+Supply current         36 mW at tt                      11.2 mA (27.0 mW): input 3.5, follower sink 6.1, bleed 0.3,
+                                                        divider 1.0, helper 0.1, enable 0.04, IBIAS 0.2
 Noise figure           4.0 dB, 3.0 dB stretch at tt     1.6 dB; Lg loss (R = 8 ohm) is the largest share
-S21                    13 dB over 2.40 to 2.48 GHz      15.8 dB; stage gain about wT/(2 w Rs) times R_L
-S21 spread             3 dB                             2.3 dB over five corners and 16 mismatch samples
-Emitter path           none                             0.085 ohm from the emit port to the units (layout script), in the ballast
+S21                    13 dB over 2.40 to 2.48 GHz      15.6 dB; stage gain about wT/(2 w Rs) times R_L
+S21 spread             3 dB                             2.4 dB over five corners and 16 mismatch samples
+Emitter path           none                             0.085 ohm from the emit port to the input units, 1.36 ohm a
+                                                        sink unit to gnd (layout scripts), each in its ballast
+Reverse Vbe            0.8 V (own row)                  0.35 V at tt, 2.5 V; 0.39 V at most (slow_cold_bcs, -40 C)
+Current density        70 % of the process limit        0.59 in the core, 0.60 in the follower (layout scripts)
 Rollett K, delta       K > 1, delta < 1                 K above 40, delta at most 0.95 at 100 MHz (both ports
                                                         blocked there)
 Vce, 2.5 V             1.5 V, both EN states            cascode (1 - 0.81) vcci + Vbe(cold); EN low: rail off
@@ -157,9 +219,20 @@ bench. The VCC pin carries 1 nH in sparam, noise, p1db, iip3 and function.
 dc and bias_loop are command benches. Each reads the netlist that signoff
 simulates (``$SIGNOFF_NETLIST``), the schematic or the flat extracted core, and
 finds its devices and nets there, so both run unchanged once the core is drawn.
-The follower's schematic is included only where that netlist lacks it. On the
-extracted core dc finds 59 active npn13G2 and 38 dummies (a dummy Nx=10 unit
-extracts as ten).
+The follower's schematic is included only where that netlist lacks it. With
+both blocks extracted dc finds 59 active npn13G2 and 40 dummies (a dummy
+Nx=10 unit of the core extracts as ten).
+
+dc runs one transient of 20 us: EN high to 1 us, low to 9 us, high again to
+12 us, then low, with VCC ramped from 2.5 V to 0 in 100 ns at 16 us and back
+at 17 us. The enabled figures are read at 1 us and the disabled ones at 9 us.
+Over the whole run it takes the highest reverse emitter-base voltage
+(v(e) - v(b)) of every npn13G2, prints the device and block that set it and
+the peak of each block after EN falls (1 to 9 us), after EN rises (9 to
+12 us) and from 12 us on (EN falling again and the VCC ramps), and prints ``veb_reverse_max_v`` and ``i_restart_ma`` (the supply
+current after EN rises again). ngspice runs it with Gear integration and a
+tight charge tolerance, without which the step collapses on an npn13G2's
+self-heating node when EN rises at 125 C.
 
 dc sorts every npn13G2 of the macro into a block by its nets. A unit with every
 terminal on ground is a dummy: it is counted (``npn_dummy_count``) and not

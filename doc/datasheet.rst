@@ -7,14 +7,16 @@ emitter follower that drives the mixer's 50 ohm input. The input array is
 sized by its noise parameters, so that the real part of its optimum source
 impedance sits at 50 ohm and the lossy input match only has to cancel
 reactance. With its match it gives about 15.6 dB of gain and a 1.6 dB noise
-figure at 2.44 GHz and typical conditions, from 26 mW (the sign-off run of the
+figure at 2.44 GHz and typical conditions, from 27 mW (the sign-off run of the
 performance table below).
 
-You place the macro as the drawn core ``miyor_core`` (486 x 261 um), three
-coils with a Q of 10 at 2.44 GHz (Lg 5.3 nH, Le 0.37 nH and Lload 1.2 nH),
-the 5.4 pF DC block and the emitter follower. ``circuits/miyor.sp`` is the
-whole macro, and every figure below is simulated with the core extracted from
-its layout and the coils and the follower from their schematics.
+You place the macro as two drawn blocks, the core ``miyor_core`` (486 x
+261 um) and the follower ``emitter_follower`` (152 x 250 um), with three coils
+with a Q of 10 at 2.44 GHz (Lg 5.3 nH, Le 0.37 nH and Lload 1.2 nH) and the
+5.4 pF DC block. ``circuits/miyor.sp`` is the whole macro, and every figure
+below is simulated with both blocks extracted from their layouts and the
+coils and the DC block from their schematics. The two blocks are not yet
+placed together as one layout.
 
 Block diagram
 -------------
@@ -54,6 +56,14 @@ VCC      supply     2.25 to 2.5 V, 2.4 V typical    at most 1 nH of series induc
 GND      ground                                     one ground, tied to the substrate
 =======  =========  ==============================  =============================================
 
+Pin currents at the dc bench's most, fast_cold, 2.5 V and 125 C (the
+performance table's run): VCC 14.5 mA (11.0 mA at tt), of which 5.0 mA in
+the input stage and cascode and 8.2 mA in the follower's sink; IBIAS 264 uA;
+GND returns both. RFIN and RFOUT carry no DC, and EN only the leakage of an
+HV NMOS gate. Inside each block every strap and via array on these currents
+is held within the process specification's current densities, and each
+layout script prints its table of them (``doc/architecture.rst``).
+
 Operating conditions
 --------------------
 
@@ -71,20 +81,22 @@ The corners are tt (2.4 V, 27 C), slow_hot (ss, 2.25 V, 125 C, wcs
 resistors, capacitors and npn13G2), slow_cold (ss, 2.25 V, -40 C, wcs),
 fast_cold (ff, 2.5 V, -40 C, bcs) and slow_cold_bcs (ss, 2.25 V, -40 C, wcs
 npn13G2 against bcs resistors and capacitors). The mismatch run takes 16
-fixed-seed samples at tt.
+fixed-seed samples at tt, and the same 16 at slow_hot for the row
+s21_mismatch_slow_hot.
 
 Performance
 -----------
 
 The table holds every row of the specification and of the project, with its
 limit and its figure at each corner. Rows marked stretch are printed and gate
-nothing. "extraction" means the core extracted and the follower and coils
-from their schematics. "model against extraction" is the real-number model's
-gain against the same netlist's S21. The last rows come from the core's own
-configuration (``signoff/miyor_core.toml``), which lists the drawn core alone,
-and its "drawn layout" rows are the project's own measurement of the layout
-rules. That configuration also requires zero DRC errors and an LVS match of
-the core.
+nothing. "extraction" means both blocks extracted and the coils and DC
+block from their schematics. "model against extraction" is the real-number
+model's gain against the same netlist's S21. The last rows come from each
+block's own configuration (``signoff/miyor_core.toml`` and
+``signoff/emitter_follower.toml``), which lists that block alone extracted
+with the other's schematic; their "drawn layout" rows are the project's own
+measurement of the layout rules. Those configurations also require zero DRC
+errors and an LVS match of each block.
 
 .. include:: datasheet_rows.rst
 
@@ -100,7 +112,12 @@ The curves come from the same sign-off runs as the table, drawn by
 
 .. image:: gain_compression.png
 
+The core (above) and the follower (below), each drawn by its script in
+``layout/`` and plotted from its GDS:
+
 .. image:: layout.png
+
+.. image:: layout_follower.png
 
 Using the real-number model
 ---------------------------
@@ -113,15 +130,15 @@ parameter overrides, and update ``rfin`` at twice BANDWIDTH_HZ:
 
 .. include:: datasheet_model.rst
 
-The model's gain lies within 0.11 dB of the transistors' S21 at 2.44 GHz at
+The model's gain lies within 0.10 dB of the transistors' S21 at 2.44 GHz at
 every corner (the row model_s21 allows 0.5 dB). Its compression follows the
 cubic fitted between -30 and -20 dBm. Against the p1db bench of the same run
-its IP1dB reads from 0.03 dB low (slow_hot) to 0.69 dB high (fast_cold),
+its IP1dB reads from 0.08 dB low (slow_hot) to 1.6 dB high (fast_cold),
 because the transistors compress faster than a cubic near the 1 dB point,
-and at fast_cold their gain first rises by 0.07 dB from -40 to -25 dBm.
-Beyond the 1 dB point the model falls faster than the transistors until the
-clip holds it (the dashed curves above). Its IIP3 at tt, -8.42 dBm, is within 0.01 dB of
-the bench's worse side. The model is memoryless, so it gives equal
+and at fast_cold their gain first rises by 0.09 dB from -40 to -25 dBm.
+Beyond the 1 dB point the model stays above the transistors at tt and
+fast_cold and falls below them at slow_cold (the dashed curves above). Its
+IIP3 at tt, -8.11 dBm, is 0.40 dB above the bench's worse side. The model is memoryless, so it gives equal
 third-order products on both sides of a two-tone test and no AM-PM
 conversion.
 
@@ -188,9 +205,13 @@ volts. The cascode splits the supply: its base sits at 0.81 of vcci on an
 rsil divider, so the input units see about 1.0 V (0.81 of vcci less the
 cascode's Vbe) and the cascode units 0.19 of vcci plus a cold Vbe. The
 reference and the follower's sink carry collector resistors that drop the
-rest (the sink's rppd takes 0.4 V). The highest Vce in any unit is 1.30 V,
+rest (the sink's rppd takes 0.4 V). The highest Vce in any unit is 1.29 V,
 in the follower's sink at fast_cold, 2.5 V and -40 C (dc bench of the
-performance table's run).
+performance table's run). The emitter-base junction is held too: its
+breakdown is 1.0 V at least, and through EN falling and rising and VCC
+ramped down and up with EN low, no npn13G2 is reversed by more than 0.39 V
+(the helper at slow_cold_bcs and -40 C, same run), because every node that
+would float above a falling base has a discharge path.
 
 Coil Q. The coils are lumped models with a Q of 10 at 2.44 GHz, against 50 and
 more for discrete coils. Lg (5.3 nH) then carries 8.1 ohm in series with the
@@ -214,11 +235,13 @@ need no transformation.
 Planted faults
 --------------
 
-The sign-off run plants three faults in a copy of the project, each a slip a
+The sign-off runs plant four faults in a copy of the project, each a slip a
 designer could make, and each must fail a row: Le typed as 3.7 nH (s21), the
-follower's output block typed 8.2 um square instead of 82 um (s21; its
-effect on the model is in ``doc/failures.rst``), and a via stack typed
-0.2 um off its place, which leaves 0.20 um beside a wide Metal1 line
-(m1_wide_space, in the core's configuration).
-A fourth flips the sign of the correlation in the noise-parameter fit and
+follower's output block drawn 7.5 um square instead of 75 um (s21; the
+effect of the same slip on the model is in ``doc/failures.rst``), a via
+stack in the core typed 0.2 um off its place, which leaves 0.20 um beside a
+wide Metal1 line (m1_wide_space, in the core's configuration), and the
+follower's metal2 collector straps typed 0.06 um low, 0.23 um from the wide
+emitter strip (mn_wide_space, in the follower's configuration).
+A fifth flips the sign of the correlation in the noise-parameter fit and
 must fail its tests.

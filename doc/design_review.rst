@@ -6,8 +6,9 @@ by reviewers who had only the specification and the plan. Each row below is a
 failing case that a reviewer showed, with its fix and the test or run that
 covers it. No limit was eased for any of them. Figures quoted here come from
 ``signoff run signoff/miyor.toml`` and ``signoff sim`` of the named bench, on
-the schematic netlists up to the crossings and on the extracted core (with the
-follower's schematic) in the layout rows.
+the schematic netlists up to the crossings, on the extracted core (with the
+follower's schematic) in the layout rows, and on both blocks extracted in the
+last section.
 
 First review of the plan
 ------------------------
@@ -292,3 +293,120 @@ on the drawn core.
        and current, drawn as ten 1 um segments in series.
      - The own row resistor_current, from the dc bench at every corner
        (highest ratio 0.73 at fast_cold on the extracted core).
+
+Review of the signed-off design, and of the plan beyond it
+----------------------------------------------------------
+
+The design signed off with the core extracted was read again: its netlists,
+the layout script and its extraction, the power-up and enable waveforms, and
+the dc transient with the emitter-base voltage of every npn13G2 added on a
+scratch copy. Two findings (F1, M1) came from those runs. The plan beyond the
+specification (the follower drawn, one hard macro, a low-gain mode) was then
+reviewed against the built design; four findings came from that (B1 to B4),
+and a fifth (E1) from checking one of its side notes against the process
+specification. No limit was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - When EN falls the switch opens and vcci collapses, while the helper's
+       collector hc (behind the diode-connected npn13G2 fed from vcci) and
+       the cascode emitter net casc had no discharge path. On the extracted
+       core at 2.5 V the diode's emitter stood up to 1.37 V above its base
+       (fast_cold, 125 C) and the cascode units up to 1.02 V, against the
+       1.0 V least BVEBO of npn13G2 in the process specification. Every EN
+       toggle repeats it.
+     - damages devices over life
+     - A 50 k rhigh from hc to vcci and one from casc to cb. Once those
+       held, the follower's emitter stood up to 0.76 V above its falling
+       base at -40 C, held by the 27 k bleed and the output block; the
+       bleed became 5 k of rppd (doc/failures.rst).
+     - Own row veb_reverse (at most 0.8 V, see B4) from the dc bench at
+       every corner, 2.5 V, -40, 27 and 125 C, on both blocks extracted:
+       at most 0.39 V, in the helper at slow_cold_bcs and -40 C; the diode
+       0.02 V, the cascode 0.27 V and the follower 0.02 V at most
+       (``make signoff`` at commit 7a8b57a).
+   * - M1
+     - Mismatch was run only at tt, where S21 has about 2.4 dB of margin;
+       at slow_hot, with 0.66 dB of margin, 16 samples outside CI gave
+       13.44 dB, so a change that cost 0.5 dB there under mismatch would
+       pass CI.
+     - hides the thinnest margin
+     - Own row s21_mismatch_slow_hot: the lowest S21 over the band with
+       the same 16 seeds at slow_hot, at least 13 dB.
+     - That row in CI: 13.38 to 13.83 dB over the 16 samples with both
+       blocks extracted (``make signoff`` at commit 7a8b57a).
+   * - E1
+     - The core's VCC entry was 1.2 um of Metal4 and the rail switch's
+       straps 2 um of Metal2 with a few vias, carrying the whole supply
+       current, 14.5 mA at fast_cold, 125 C and 2.5 V: about six times the
+       2 mA per um and 0.4 mA a via of the process specification (section
+       "Maximum Current Densities"). No check looked at wire current.
+     - fails in silicon over life
+     - Every strap and via array that carries supply, stage, emitter,
+       divider or output current sized for the dc bench's highest current,
+       with a design target of 70 % of the limit. The VCC strap is now
+       28 um of Metal4 and the switch's fingers rise through plates of
+       1456 and 1479 via3 cuts; the collector bars, the casc and tank
+       buses, the divider's heads and links and the spoiler heads were
+       widened or stacked (doc/failures.rst).
+     - Each layout script prints its table of straps (width or cuts,
+       current, limit) and writes no GDS when one is over its limit; in
+       ``make layout`` the highest ratios are 0.59 in the core and 0.60 in
+       the follower.
+   * - B1
+     - The low-gain power row, as the plan first put it (at most the
+       high-gain power), fails by construction: the LOWGAIN level shifter
+       draws its pull-up current in one mode only (EN's draws 40 uA at
+       2.4 V), and steering current into vcci moves the bleed and the
+       sink by a few uA, so the modes differ by about 0.1 mW either way.
+     - blocks a mode row for no reason
+     - Low-gain power at tt held to the specification's 36 mW, with the
+       difference from high gain printed and recorded.
+     - Not built yet: it comes with the low-gain mode, whose rows are
+       listed in ``signoff/pending``.
+   * - B2
+     - Shared ground and sinkb straps between the blocks would unbalance
+       both mirrors unseen: the input mirror balances on 2.3 mV and each
+       mV between Le's return and the reference's ballast ground costs
+       about 0.08 dB of S21, while the follower returns 8 mA; extraction
+       is capacitance only and ``signoff/miyor.toml`` joins the two blocks
+       by ideal wires.
+     - likely miss of s21 at slow_hot in silicon
+     - The follower's return runs to the gnd pin on its own strap, and the
+       macro script prints resistance times current for every segment two
+       mirrors share (budget 0.3 mV).
+     - Not built yet: it comes with the hard macro, listed in
+       ``signoff/pending``. Each block already prints its own emitter
+       path (core 0.085 ohm, follower 1.36 ohm a sink unit) and holds its
+       ballast to it.
+   * - B3
+     - The project's own rule measurement (LU.b and the wide-metal spacings)
+       was configured on the core's GDS alone, so a tie left out of the
+       follower's sink array would pass the kit's deck and every spec row.
+     - hides rule violations; blocks the faults check
+     - The layout_rules bench and its six rows in
+       ``signoff/emitter_follower.toml`` on the follower's GDS and cell
+       (and in the macro's configuration when it is built).
+     - Those rows in ``signoff run signoff/emitter_follower.toml``, and
+       its planted fault follower_strap_crowds_emitter, caught by
+       mn_wide_space.
+   * - B4
+     - A veb row at 1.0 V, the least BVEBO at room temperature, passes a
+       weak bleed that takes 1.02 V to 0.98 V, although the damage adds
+       up over toggles and the breakdown falls when hot; and a bench with
+       one EN fall from the operating point never sees EN rising or a
+       supply ramp, which biases the macro for 0.1 to 0.2 us with EN low.
+     - the row passes a stressed design
+     - veb_reverse at 0.8 V. The dc transient runs EN high, low and high
+       again, then VCC down and up in 100 ns with EN low, and takes the
+       peak over the whole run and the device that sets it.
+     - veb_reverse in CI, as in F1. The LOWGAIN edges join the same
+       transient with the low-gain mode.

@@ -58,7 +58,9 @@ With EN low the dc bench read 1.70 to 1.90 V across the follower's sink at
 Cause: the bias-line clamp turns the sink off while the rail is still up, so
 the follower charges its emitter and the 10 pF output block, and nothing
 discharges them once the rail falls. Fix: a 30 kohm rhigh bleed from the
-emitter to ground. The highest Vce with EN low is now 0.86 V.
+emitter to ground. The highest Vce with EN low was then 0.86 V. That bleed
+has since given way to 5 kohm of rppd (below, "Follower emitter above its
+falling base").
 
 Rail switch half on at slow_hot
 -------------------------------
@@ -204,11 +206,14 @@ and the fit now recovers a3 within 1 %.
 Planted fault: follower output block a digit short
 --------------------------------------------------
 
-``tests/faults/output_block_slip.patch`` is a deliberate test bug. It types
-the follower's output cmim as 8.2 um square instead of 82 um, so the block
-has 0.1 pF, about -j650 ohm in series with the 50 ohm load. signoff catches
-it with the s21 row. The model bench showed what it does to the model: the
-patched column is ``signoff sim signoff/miyor.toml model --samples 0`` on a
+``tests/faults/output_block_slip.patch`` is a deliberate test bug. While the
+follower was schematic it typed the output cmim as 8.2 um square instead of
+82 um. Now that the follower is drawn, the patch types the block as 7.5 um
+square instead of 75 um in ``layout/emitter_follower.tcl``: about 0.09 pF,
+near -j760 ohm at 2.44 GHz in series with the 50 ohm load. signoff catches it
+with the s21 row (LVS also fails on the size). The table below was made with
+the schematic form of the slip and has not been rerun with the drawn one. The
+model bench showed what it does to the model: the patched column is ``signoff sim signoff/miyor.toml model --samples 0`` on a
 patched copy of revision b7d268f, the other the same bench run by ``make
 model-sweeps`` at revision 3056b53, both with the core extracted. The model still tracks the transistors, so
 model_s21 alone would not catch it.
@@ -237,3 +242,81 @@ pipe, and the next point's "Starting dynamic gmin stepping" note landed
 between a name and its value. Fix: ngspice's messages now go to a file of
 their own, which is searched for errors after the run and appended to the
 log.
+
+Emitter-base junctions held reversed after EN falls
+---------------------------------------------------
+
+The dc transient with the emitter-base voltage of every npn13G2 added showed
+the diode in the helper's collector 0.96 to 1.37 V reversed (1.37 V at
+fast_cold, 125 C) and the cascode units up to 1.02 V, on the extracted core at
+2.5 V, against the least BVEBO of 1.0 V. Cause: when EN falls the switch opens
+and vcci collapses in 0.1 to 0.3 us, while the helper's collector hc and the
+cascode emitter net casc had no path down, so each emitter stayed where it was
+while the base beside it fell. Fix: a 50 kohm rhigh from hc to vcci (xrhd) and
+one from casc to cb (xrdis), so each node follows the base it faces. With EN
+high each carries about a Vbe over 50 kohm, some 16 uA.
+
+Follower emitter above its falling base
+---------------------------------------
+
+With the two discharge resistors in, the follower units became the worst:
+up to 0.76 V reversed at -40 C (schematic, slow_cold and slow_hot processes).
+Cause: the 27 kohm rhigh bleed held fe and the 10 pF output block for
+microseconds while vcci, and with it the follower's base, fell in 0.1 to
+0.3 us. Tried: 10 kohm of rhigh across the follower's base and emitter
+(0.52 V), 4 kohm of rppd across them (0.33 V, but it takes 0.22 mA from the
+follower and cost 0.055 dB of S21 at tt and slow_hot), and 5 kohm of rppd
+from fe to ground (xrbl, w 1 um, l 19.2 um). The last stands: over five
+corners and three temperatures at 2.5 V the schematic's highest reverse
+voltage fell to 0.37 V (helper, slow_cold_bcs, -40 C), S21 at tt and slow_hot
+moved by +0.02 and +0.01 dB, the noise figure by 0.01 dB, and the supply power
+at tt rose about 0.7 mW.
+
+dc transient stalled when EN rose
+---------------------------------
+
+With EN high, low and high again over 20 us, ngspice stopped with "Timestep
+too small" where EN rose at 125 C, with the trapezoidal rule and with plain
+Gear integration. Cause: an npn13G2's self-heating node went to NaN as the
+switched-off macro turned on. Fix: Gear integration with reltol 1e-4 and
+chgtol 1e-16 in the dc deck; every corner and temperature now runs through.
+
+Straps over their current density
+---------------------------------
+
+The core's VCC entry (1.2 um of Metal4) and the rail switch's straps (2 um of
+Metal2 with a few vias) carried the whole supply current, 14.5 mA at
+fast_cold, 125 C and 2.5 V, about six times the process specification's limit.
+Once every strap was put in the table, more were over: the npn13G2 cell's own
+0.44 um metal1 collector bar for a unit's collector current, the divider's
+1 um metal1 heads and 0.8 um links for its 1.52 mA at -40 C, and the series
+spoiler's 0.8 um metal1 pads for the whole cascode current. Cause: the core
+was drawn for DRC and LVS with no current budget. Fix: the VCC strap is
+28 um of Metal4 over the whole switch, each finger strip of the switch
+carries metal2 with via1 along it and rises through metal3 plates, the
+collector bars are widened with metal1 over the cell's, and the divider and
+spoiler heads are stacked to metal3 over their whole width. The table is
+printed by each layout script, which writes no GDS while a row is over its
+limit.
+
+Follower output block over MIM.g
+--------------------------------
+
+Drawn at the schematic's 82 um square, the follower's output block failed the
+kit's deck: MIM.g allows at most 5625 um2 in one cmim. Cause: the size was set
+on the schematic for 0.5 ns into 50 ohm, with no look at the rule. Fix: the
+largest single cmim, 75 um square (0.42 ns into 50 ohm), with its top plate on
+out so that the bottom plate's capacitance to substrate loads the
+low-impedance fe instead.
+
+Sink ballast against the drawn emitter path
+-------------------------------------------
+
+With the sink's 4 um rsil ballasts the drawn path to gnd, 1.36 ohm a unit
+(mostly the via stack from metal1 to TopMetal1, plus the shared TopMetal bus),
+would have added its drop to the ballast's and taken the sink's current below
+the mirror ratio in silicon, unseen by a capacitance-only extraction. Fix: the
+layout script computes the path from the drawing and prints it, and the
+ballast is the reference's drop at ten times its current less that path:
+rsil 5 by 3.2 um, 1.907 mV at 250 uA against the reference's 1.908 mV at
+25 uA.

@@ -8,7 +8,7 @@ sits at 50 ohm and the lossy input match only cancels reactance. It holds a
 noise figure of 4.0 dB or better from -40 to 125 C and from 2.25 to 2.5 V.
 
 ```
-            match (outside core)          drawn core (miyor_core)                              schematic
+            match (schematic)             drawn core (miyor_core)                              drawn follower (emitter_follower)
 RFIN --||-- Lg --+-- rfb --- input_stage --- cascode ---+--- tank --------------- emitter_follower --||-- RFOUT
       Cdc  coil  |           14 x Nx=10      7 x Nx=10  |    tuned_load: cmim,       4 x Nx=10, sink 24 x Nx=10
                  |              |   Le coil  rsil div.  |    rsil across, rsil + Lload coil
@@ -16,10 +16,14 @@ RFIN --||-- Lg --+-- rfb --- input_stage --- cascode ---+--- tank --------------
                     ^ IBIAS  ^ EN            VCC -- HV PMOS rail switch -- vcci, 22 pF decoupling
 ```
 
-The circuits are hand-written SPICE under `circuits/`, one block a file. The
-drawn core (bias, input stage, cascode and tuned load) is placed in Magic by
-`layout/miyor_core.tcl`, and every row is simulated with that core extracted.
-The coils (a Q = 10 lumped model) and the follower stay schematic.
+The circuits are hand-written SPICE under `circuits/`, one block a file. Two
+blocks are drawn in Magic, each by a short script: the core (bias, input
+stage, cascode and tuned load) by `layout/miyor_core.tcl` and the emitter
+follower by `layout/emitter_follower.tcl`. Every row is simulated with both
+extracted; only the coils (a Q = 10 lumped model), the DC block and the match
+stay schematic. Each script prints a table of the current in every strap and
+via array that carries supply, stage, emitter or output current against the
+process specification's limit, and writes no GDS while one is over.
 `doc/datasheet.rst` is the user guide: ports, operating conditions, every
 row at every corner, the main curves, the real-number model's parameters and
 how the design departs from the discrete method. `doc/architecture.rst`
@@ -30,54 +34,66 @@ in the plan and what covers each, `doc/crossings.rst` the crossings, and
 
 ## Results
 
-The extracted columns come from one whole `signoff run` of each configuration
-at commit 4b5a497 (`make signoff`, both ending in SIGNOFF PASS): the core from
-its extracted layout, the follower and the match from their schematics. It
-covers the four corners of the locked limits (tt at 2.4 V and 27 C; slow_hot,
-ss at 2.25 V and 125 C; slow_cold, ss at 2.25 V and -40 C; fast_cold, ff at
-2.5 V and -40 C), the project's fifth corner slow_cold_bcs (ss at 2.25 V and
--40 C with wcs npn13G2 and bcs resistors and capacitors) and, where a row
-asks, 16 mismatch samples at tt. signoff's table calls these rows "met on the
-schematic" because the follower has no layout. The model row compares the
-real-number model with the same netlists. The schematic column is the worst
-corner of `signoff sim` bench by bench at commit ea69633, the last before
-drawing, whose core carried the floorplan's estimate of the base bus, with Lg
-at 5.1 nH and Le at 0.35 nH. `doc/datasheet.rst` has every row at every
-corner.
+Every column comes from one whole `make signoff` at commit 7a8b57a, in
+which all three configurations ended in SIGNOFF PASS: `signoff/miyor.toml`
+with both blocks extracted (core and follower), and each block's own
+configuration with that block extracted. It covers the four corners of the
+locked limits (tt at 2.4 V and 27 C; slow_hot, ss at 2.25 V and 125 C;
+slow_cold, ss at 2.25 V and -40 C; fast_cold, ff at 2.5 V and -40 C), the
+project's fifth corner slow_cold_bcs (ss at 2.25 V and -40 C with wcs
+npn13G2 and bcs resistors and capacitors), the dc rows at 2.5 V and -40, 27
+and 125 C at each corner, and 16 mismatch samples where a row asks (at tt,
+and at slow_hot for the own row s21_mismatch_slow_hot). The model row
+compares the real-number model with the same netlists. `doc/datasheet.rst`
+has every row at every corner.
 
-| Row | Limit | Extracted, tt | Extracted, worst corner | Schematic, worst corner |
-|---|---|---|---|---|
-| Noise figure, 2.44 GHz, match included | at most 4.0 dB | 1.61 dB | 2.52 dB (slow_hot) | 2.49 dB |
-| Noise figure at tt (stretch) | at most 3.0 dB | 1.61 dB | | 1.59 dB |
-| S21, 2.40 to 2.48 GHz | at least 13 dB | 15.60 dB | 13.66 dB (slow_hot) | 13.73 dB |
-| S21, mismatch run | at least 13 dB | | 15.41 dB | 15.38 dB |
-| Top of the band, mismatch run (stretch) | at most 16 dB | | 15.89 dB | |
-| S21 spread (goal) | at most 3 dB | | 2.23 dB | 2.21 dB |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -21.92 dB | -15.72 dB (fast_cold) | -13.80 dB |
-| Rollett K, 0.1 to 20 GHz | above 1 | 69 | 47 (slow_cold_bcs) | 45 |
-| Rollett delta, 0.1 to 20 GHz | below 1 | 0.932 | 0.949 (fast_cold) | 0.950 |
-| Bias loop phase margin | at least 45 deg | 73.5 deg | 73.5 deg (tt) | 75.9 deg |
-| Input P1dB | at least -22 dBm | -18.53 dBm | -20.58 dBm (slow_cold) | -20.63 dBm |
-| IIP3 (stretch, tt) | at least -10 dBm | -8.41 dBm | | -9.03 dBm |
-| Supply power (tt) | at most 36 mW | 26.3 mW | | 26.3 mW |
-| Highest Vce, 2.5 V, EN high | at most 1.5 V | 1.28 V | 1.30 V (fast_cold, -40 C) | 1.30 V |
-| Whole macro, power-up and enable | at least 13 dB | 15.65 dB | 13.75 dB (slow_hot) | 13.80 dB |
-| Model against S21 at 2.44 GHz | at most 0.5 dB | 0.097 dB | 0.108 dB (slow_hot) | |
-| Highest Vce with EN low, 2.5 V (own row) | at most 1.5 V | 1.23 V | 1.28 V (fast_cold) | 0.97 V |
-| VCC less the IBIAS pin voltage (own row) | at least 0.35 V | 0.84 V | 0.54 V (slow_cold) | 0.54 V |
-| Resistor current against the kit's limit (own row) | at most 1 | 0.51 | 0.73 (fast_cold) | not measured |
+| Row | Limit | tt | Worst corner |
+|---|---|---|---|
+| Noise figure, 2.44 GHz, match included | at most 4.0 dB | 1.61 dB | 2.53 dB (slow_hot) |
+| Noise figure at tt (stretch) | at most 3.0 dB | 1.61 dB | |
+| S21, 2.40 to 2.48 GHz | at least 13 dB | 15.60 dB | 13.61 dB (slow_hot) |
+| S21, mismatch run at tt | at least 13 dB | | 15.42 dB |
+| S21, mismatch run at slow_hot (own row) | at least 13 dB | | 13.38 dB |
+| Top of the band, mismatch run (stretch) | at most 16 dB | | 15.97 dB |
+| S21 spread (goal) | at most 3 dB | | 2.37 dB |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -21.92 dB | -15.79 dB (fast_cold) |
+| Rollett K, 0.1 to 20 GHz | above 1 | 68 | 46 (slow_cold_bcs) |
+| Rollett delta, 0.1 to 20 GHz | below 1 | 0.943 | 0.957 (fast_cold) |
+| Bias loop phase margin | at least 45 deg | 73.4 deg | 73.4 deg (tt) |
+| Input P1dB | at least -22 dBm | -18.33 dBm | -20.28 dBm (slow_cold) |
+| IIP3 (stretch, tt) | at least -10 dBm | -8.51 dBm | |
+| Supply power (tt) | at most 36 mW | 27.0 mW | |
+| Highest Vce, 2.5 V, EN high | at most 1.5 V | 1.28 V | 1.29 V (fast_cold, -40 C) |
+| Whole macro, power-up and enable | at least 13 dB | 15.64 dB | 13.70 dB (slow_hot) |
+| Model against S21 at 2.44 GHz | at most 0.5 dB | 0.086 dB | 0.096 dB (slow_hot) |
+| Highest Vce with EN low, 2.5 V (own row) | at most 1.5 V | 0.07 V | 0.08 V (slow_cold_bcs, 125 C) |
+| VCC less the IBIAS pin voltage (own row) | at least 0.35 V | 0.84 V | 0.54 V (slow_cold) |
+| Highest reverse emitter-base voltage over EN and VCC transitions, 2.5 V (own row) | at most 0.8 V | 0.35 V | 0.39 V (slow_cold_bcs, -40 C) |
+| Resistor current against the kit's limit (own row) | at most 1 | 0.51 | 0.74 (fast_cold) |
+| S21 with the core alone extracted (`miyor_core.toml`) | at least 13 dB | 15.64 dB | 13.68 dB (slow_hot) |
+| S21 with the follower alone extracted (`emitter_follower.toml`) | at least 13 dB | 15.78 dB | 13.89 dB (slow_cold_bcs) |
+| DRC errors, core and follower | none | 0 and 0 | |
+| LVS | match | both match | |
+| Own layout rule rows (LU.b, wide spacings), core and follower | 0 each | 0 | |
 
-Le was raised from 0.35 to 0.37 nH after drawing, so that the top of the band
-holds 16 dB in the mismatch run (it read 16.07 dB in the previous whole run,
-at commit 2bdb092). That cost 0.15 dB at slow_hot. At the crossing fast_cold_wcs, outside CI, the top of the band is
-16.53 dB; `doc/crossings.rst` records three attempts and why that stretch
+| Layout | Size | Area |
+|---|---|---|
+| `miyor_core` | 486 x 261 um | 126,880 um2 |
+| `emitter_follower` | 152 x 250 um | 38,020 um2 |
+
+The areas are signoff's figures of the two configurations' LVS. The two
+blocks are not yet placed together as one layout, so the macro's area is not
+yet known; their sum is 164,900 um2.
+
+At the crossing fast_cold_wcs, outside CI, the top of the band read 16.53 dB
+in the last `make crossings` (core extracted, follower schematic, commit
+eadbb4b), which was not rerun with the follower drawn; `doc/crossings.rst` records three attempts and why that stretch
 bound is out of reach with margin on the 13 dB floor, and `signoff/pending`
-lists it. With EN low the extracted core holds its collectors higher than the
-schematic did (1.28 V against 0.97 V), because its rail decoupling and wiring
-discharge more slowly in the bench's 8 us disabled phase; the row is still
-met.
+lists it.
 
 ![Drawn core](doc/layout.png)
+
+![Drawn follower](doc/layout_follower.png)
 
 The match was set again on the extracted core with `signoff sim` of sparam at
 every corner. Lg was swept from 4.8 to 5.4 nH: it moves S21 by under 0.1 dB,
@@ -124,9 +140,14 @@ tt --samples 0`, one ngspice thread each:
 | sparam | | 5 s |
 | model (commit 4d578be) | 24 s | 48 s |
 
-`make signoff` at commit 4b5a497 took 247 s on 8 cores for both
+The table's bench times are from before the follower was drawn. The dc bench
+now runs a 20 us transient through EN and VCC transitions; at one point
+(fast_cold, 125 C, 2.5 V) with both blocks extracted it took 32 s. `make
+signoff` at commit 7a8b57a took 495 s on 8 cores for all three
 configurations, of which the spec group of `signoff run signoff/miyor.toml`
-took 224 s with the core extracted.
+took 444 s with both blocks extracted.
+
+CI_TIME_LINE
 
 ## Use
 
@@ -142,10 +163,10 @@ Python that has pytest first on your PATH, as `.ci/run` does with its venv.
 | Command | What it does |
 |---|---|
 | `make` | Characterises every bench at tt and prints the table of figures. |
-| `make test` | The test command: runs the unit tests, draws the core, then runs `signoff run` whole on every configuration in `signoff/`. |
+| `make test` | The test command: runs the unit tests, draws both blocks, then runs `signoff run` whole on every configuration in `signoff/`. |
 | `make noise-params` | Runs the sizing bench and the fit at tt (`CORNER=...` for another). |
-| `make layout` | Draws the core in Magic and writes `build/layout/miyor_core.gds`. |
-| `make plots` | Redraws `doc/layout.png` from the GDS and the datasheet's curves from a whole sign-off run (`SIGNOFF_RUN=build/signoff/miyor`; `MODEL_CSV=build/model_sweeps/compression.csv` adds the model's gain). |
+| `make layout` | Draws the core and the follower in Magic and writes `build/layout/miyor_core.gds` and `build/layout/emitter_follower.gds`; each script's current-density table is in its log there. |
+| `make plots` | Redraws `doc/layout.png` and `doc/layout_follower.png` from the GDS and the datasheet's curves from a whole sign-off run (`SIGNOFF_RUN=build/signoff/miyor`; `MODEL_CSV=build/model_sweeps/compression.csv` adds the model's gain). |
 | `make datasheet` | After a whole `make signoff`, rewrites the datasheet's generated tables (`doc/datasheet_rows.rst`, `doc/datasheet_model.rst`, `doc/model_sweeps.rst`) and curves from that run. |
 | `make model-sweeps` | Runs the model bench at every corner, then sweeps the model's gain against input power and its two-tone intermodulation in Icarus (`MODEL_SWEEPS="--run build/signoff/miyor"` takes the parameters from a whole sign-off run), and writes `doc/model_sweeps.rst`. |
 | `make two-tone-asymmetry` | Reruns the iip3 bench at tt with one impedance changed at a time, to show the cause of the unequal third-order products (datasheet). |
