@@ -25,7 +25,7 @@ build/layout/npn13g2_nx10.gds: layout/kit_cells.py
 	mkdir -p build/layout
 	cd build/layout && $(PYTHON) ../../layout/kit_cells.py npn .
 
-build/layout/miyor_core.gds: layout/miyor_core.tcl layout/kit_cells.py build/layout/npn13g2_nx10.gds
+build/layout/miyor_core.gds: layout/miyor_core.tcl layout/drawing.tcl layout/current_density.tcl layout/kit_cells.py build/layout/npn13g2_nx10.gds
 	rm -f $@ build/layout/magic.log
 	cd build/layout && $(MAGIC) ../../layout/miyor_core.tcl > magic.log 2>&1
 	@if grep -i "error\|couldn't\|can't\|invalid" build/layout/magic.log; then \
@@ -33,7 +33,7 @@ build/layout/miyor_core.gds: layout/miyor_core.tcl layout/kit_cells.py build/lay
 	cd build/layout && $(PYTHON) ../../layout/kit_cells.py finish miyor_core.gds
 	@grep "^emitter path" build/layout/magic.log || { echo "layout: no emitter path figure in magic.log"; exit 1; }
 
-build/layout/emitter_follower.gds: layout/emitter_follower.tcl layout/kit_cells.py build/layout/npn13g2_nx10.gds
+build/layout/emitter_follower.gds: layout/emitter_follower.tcl layout/drawing.tcl layout/current_density.tcl layout/kit_cells.py build/layout/npn13g2_nx10.gds
 	rm -f $@ build/layout/emitter_follower.log
 	cd build/layout && $(MAGIC) ../../layout/emitter_follower.tcl > emitter_follower.log 2>&1
 	@if grep -i "error\|couldn't\|can't\|invalid" build/layout/emitter_follower.log; then \
