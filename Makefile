@@ -25,21 +25,16 @@ build/layout/npn13g2_nx10.gds: layout/kit_cells.py
 	mkdir -p build/layout
 	cd build/layout && $(PYTHON) ../../layout/kit_cells.py npn .
 
-build/layout/miyor_core.gds: layout/miyor_core.tcl layout/drawing.tcl layout/current_density.tcl layout/kit_cells.py build/layout/npn13g2_nx10.gds
-	rm -f $@ build/layout/magic.log
-	cd build/layout && $(MAGIC) ../../layout/miyor_core.tcl > magic.log 2>&1
-	@if grep -i "error\|couldn't\|can't\|invalid" build/layout/magic.log; then \
-	    echo "layout: Magic reported the lines above; see build/layout/magic.log"; exit 1; fi
-	cd build/layout && $(PYTHON) ../../layout/kit_cells.py finish miyor_core.gds
-	@grep "^emitter path" build/layout/magic.log || { echo "layout: no emitter path figure in magic.log"; exit 1; }
-
-build/layout/emitter_follower.gds: layout/emitter_follower.tcl layout/drawing.tcl layout/current_density.tcl layout/kit_cells.py build/layout/npn13g2_nx10.gds
-	rm -f $@ build/layout/emitter_follower.log
-	cd build/layout && $(MAGIC) ../../layout/emitter_follower.tcl > emitter_follower.log 2>&1
-	@if grep -i "error\|couldn't\|can't\|invalid" build/layout/emitter_follower.log; then \
-	    echo "layout: Magic reported the lines above; see build/layout/emitter_follower.log"; exit 1; fi
-	cd build/layout && $(PYTHON) ../../layout/kit_cells.py finish emitter_follower.gds
-	@grep "^sink emitter path" build/layout/emitter_follower.log || { echo "layout: no sink emitter path figure in emitter_follower.log"; exit 1; }
+# Each block's script writes its log beside its GDS, with its emitter path and its
+# current-density table; a strap over its limit makes the script stop before its GDS
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl layout/current_density.tcl layout/kit_cells.py build/layout/npn13g2_nx10.gds
+	rm -f $@ build/layout/$*.log
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1
+	@if grep -i "error\|couldn't\|can't\|invalid" build/layout/$*.log; then \
+	    echo "layout: Magic reported the lines above; see build/layout/$*.log"; exit 1; fi
+	cd build/layout && $(PYTHON) ../../layout/kit_cells.py finish $*.gds
+	@grep "emitter path:" build/layout/$*.log || { echo "layout: no emitter path figure in build/layout/$*.log"; exit 1; }
+	@grep -q "^current density: strap" build/layout/$*.log || { echo "layout: no current-density table in build/layout/$*.log"; exit 1; }
 
 # Pictures for the documents: the drawn core, then the curves of a whole sign-off run
 SIGNOFF_RUN ?= build/signoff/miyor

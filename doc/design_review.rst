@@ -268,7 +268,7 @@ on the drawn core.
        the drawn geometry and prints it (0.085 ohm). The reference ballasts
        are 1.2 um long instead of 1 um, sized for the coil's 0.54 ohm plus
        that path.
-     - The layout script's printed figure in ``build/layout/magic.log``.
+     - The layout script's printed figure in ``build/layout/miyor_core.log``.
        Because the wire is absent from the extraction, in_ratio on the
        extracted core reads about 2 % high (1.03 at tt), which the wire
        would take back in silicon.

@@ -1,6 +1,21 @@
 # MIYOR layout: drawing procedures shared by the block scripts, coordinates in um
 # Device sizes are the schematics', where each has its reason; LVS compares the two.
 
+# Start Magic in batch with the kit's npn13G2 cells read as they are, then open the cell.
+# The fixed seed keeps the generated device cells' names from run to run.
+proc open_cell {cell args} {
+    crashbackups stop
+    drc off
+    snap internal
+    random seed 1
+    gds readonly true
+    gds rescale false
+    foreach gds $args {
+        gds read $gds
+    }
+    load $cell -silent
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer

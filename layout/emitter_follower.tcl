@@ -1,17 +1,8 @@
 # MIYOR emitter follower layout
 
-crashbackups stop
-drc off
-snap internal
-random seed 1
-gds readonly true
-gds rescale false
-gds read npn13g2_nx10.gds
-load emitter_follower -silent
-source [file join [file dirname [info script]] current_density.tcl]
-
-# Drawing procedures shared with the core
 source [file join [file dirname [info script]] drawing.tcl]
+source [file join [file dirname [info script]] current_density.tcl]
+open_cell emitter_follower npn13g2_nx10.gds
 
 proc row {r} {
     return [expr {20 + 7.6 * $r}]

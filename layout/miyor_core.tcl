@@ -1,15 +1,8 @@
 # MIYOR core layout
 
-crashbackups stop
-drc off
-snap internal
-random seed 1
-gds readonly true
-gds rescale false
-gds read npn13g2_nx10.gds
-gds read npn13g2_nx1.gds
-load miyor_core -silent
+source [file join [file dirname [info script]] drawing.tcl]
 source [file join [file dirname [info script]] current_density.tcl]
+open_cell miyor_core npn13g2_nx10.gds npn13g2_nx1.gds
 
 # Highest currents of the dc bench in mA (schematic, fast_cold, 2.5 V): the supply and
 # the input stage with the cascode at 125 C, the divider at -40 C
@@ -18,9 +11,7 @@ set stage_ma 4.96
 set divider_ma 1.52
 set ibias_ma 0.27
 
-# Drawing procedures shared with the follower, then the core's own for its HV MOS
-source [file join [file dirname [info script]] drawing.tcl]
-
+# The core's own drawing procedures, for its HV MOS
 # HV MOS without guard ring, gates joined by a metal1 bar on top, pitch l + 0.38
 proc mos {kind name x y w l fingers} {
     device $kind $name $x $y w $w l $l nf $fingers guard 0 topc 1 botc 0 \

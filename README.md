@@ -45,7 +45,10 @@ npn13G2 and bcs resistors and capacitors), the dc rows at 2.5 V and -40, 27
 and 125 C at each corner, and 16 mismatch samples where a row asks (at tt,
 and at slow_hot for the own row s21_mismatch_slow_hot). The model row
 compares the real-number model with the same netlists. `doc/datasheet.rst`
-has every row at every corner.
+has every row at every corner. The commits after 7a8b57a change documents,
+comments and the layout scripts' structure only (shared drawing procedures
+and one Makefile rule for both blocks); KLayout's LayoutDiff found the GDS
+that `make layout` writes unchanged by them.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
