@@ -209,6 +209,9 @@ foreach entry $npn {
         "let ib = $device\[ib\]" \
         "let q${index}_vce_on = vce\[on\]" \
         "let q${index}_vce_off = vce\[off\]" \
+        "let q${index}_vce_peak = vecmax(vce)" \
+        "let q${index}_vce_peak_conducting = vecmax(vce*(ic ge 1u))" \
+        "let q${index}_vcb_peak = vecmax([probe $collector] - [probe $base])" \
         "let q${index}_drift_on = 1e3*abs(vce\[on\] - vce\[on_early\])" \
         "let q${index}_drift_off = 1e3*abs(vce\[off\] - vce\[off_early\])" \
         "let q${index}_ic_on = ic\[on\]" \
@@ -219,7 +222,7 @@ foreach entry $npn {
         "let q${index}_veb_en_rise = vecmax(veb*(time ge 9u)*(time lt 12u))" \
         "let q${index}_veb_supply = vecmax(veb*(time ge 12u))" \
         "print q${index}_vce_on q${index}_vce_off q${index}_drift_on q${index}_drift_off q${index}_ic_on q${index}_ib_on" \
-        "print q${index}_veb q${index}_veb_en_fall q${index}_veb_en_rise q${index}_veb_supply"
+        "print q${index}_vce_peak q${index}_vce_peak_conducting q${index}_vcb_peak q${index}_veb q${index}_veb_en_fall q${index}_veb_en_rise q${index}_veb_supply"
 }
 set index 0
 foreach entry $resistors {
@@ -329,6 +332,39 @@ foreach entry $npn {
 puts "highest Vce with EN high at $worst_on, with EN low at $worst_off"
 set vce_max_v [expr {max($vce_max_on_v, $vce_max_off_v)}]
 
+# Take the highest Vce and Vcb over the whole run, the EN and VCC transitions included:
+# Vce at any time, Vce while the collector carries 1 uA or more, and Vcb
+foreach {figure suffix words} {
+    vce_transient_max_v vce_peak "Vce"
+    vce_conducting_max_v vce_peak_conducting "Vce at 1 uA or more"
+    vcb_transient_max_v vcb_peak "Vcb"
+} {
+    set $figure -10
+    set index 0
+    foreach entry $npn {
+        incr index
+        set peak [value q${index}_$suffix]
+        if {$peak > [set $figure]} {
+            set $figure $peak
+            set worst_peak [dict get $entry path]
+        }
+    }
+    puts [format "highest %s over the whole transient %.3f V at %s (%s)" \
+        $words [set $figure] $worst_peak [dict get $unit_name $worst_peak]]
+    array unset block_peak
+    set index 0
+    foreach entry $npn {
+        incr index
+        set name [dict get $unit_name [dict get $entry path]]
+        set peak [value q${index}_$suffix]
+        if {![info exists block_peak($name)] || $peak > $block_peak($name)} {
+            set block_peak($name) $peak
+        }
+    }
+    puts "highest $words of each block: [join [lmap name [lsort [array names block_peak]] {
+        format "%s %.3f V" $name $block_peak($name)}] {, }]"
+}
+
 # Take the highest reverse emitter-base voltage over the whole run
 set veb_reverse_max_v -10
 set index 0
@@ -395,6 +431,9 @@ set figures [list \
     vce_max_off_v $vce_max_off_v \
     vce_drift_on_mv $vce_drift_on_mv \
     vce_drift_off_mv $vce_drift_off_mv \
+    vce_transient_max_v $vce_transient_max_v \
+    vce_conducting_max_v $vce_conducting_max_v \
+    vcb_transient_max_v $vcb_transient_max_v \
     veb_reverse_max_v $veb_reverse_max_v \
     p_mw [expr {1e3 * $vdd_on * ($icc_on + $iib_on)}] \
     icc_drift_ua [value icc_drift] \

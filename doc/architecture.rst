@@ -229,8 +229,13 @@ at 17 us. The enabled figures are read at 1 us and the disabled ones at 9 us.
 Over the whole run it takes the highest reverse emitter-base voltage
 (v(e) - v(b)) of every npn13G2, prints the device and block that set it and
 the peak of each block after EN falls (1 to 9 us), after EN rises (9 to
-12 us) and from 12 us on (EN falling again and the VCC ramps), and prints ``veb_reverse_max_v`` and ``i_restart_ma`` (the supply
-current after EN rises again). ngspice runs it with Gear integration and a
+12 us) and from 12 us on (EN falling again and the VCC ramps), and prints
+``veb_reverse_max_v`` and ``i_restart_ma`` (the supply current after EN
+rises again). Over the same run it prints, with the device and the peak of
+each block, the highest Vce at any time (``vce_transient_max_v``), the
+highest Vce while the collector carries 1 uA or more
+(``vce_conducting_max_v``) and the highest Vcb (``vcb_transient_max_v``).
+No row reads these three yet; ``signoff/pending`` says why. ngspice runs it with Gear integration and a
 tight charge tolerance, without which the step collapses on an npn13G2's
 self-heating node when EN rises at 125 C.
 
