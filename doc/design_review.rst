@@ -410,3 +410,31 @@ specification. No limit was eased for any of them.
        peak over the whole run and the device that sets it.
      - veb_reverse in CI, as in F1. The LOWGAIN edges join the same
        transient with the low-gain mode.
+
+One more finding came from the same transient after the repairs above, when
+the dc bench was made to print the highest Vce over the whole run; no
+reviewer had raised it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Through EN rising and falling and VCC ramped with EN low, devices
+       that carry 1 uA or more see up to 2.37 V of Vce (reference, tt,
+       -40 C), 2.19 V on the cascode and 1.87 V on the sink, for a few to
+       some tens of ns, above the BVCEO of 1.4 to 1.6 V; Vcb stays at most
+       2.43 V, under the 3.8 V least BVCBO.
+     - stress at every EN edge; open
+     - Not fixed. Three attempts on the reference (capacitance on ibias,
+       across its base resistor, both) reached 1.61 V at best
+       (``doc/failures.rst``); the fix is a start-up sequence of rail,
+       clamps and bias line.
+     - The dc bench prints ``vce_conducting_max_v`` and
+       ``vcb_transient_max_v`` at every corner; listed in
+       ``signoff/pending`` as vce_transient.

@@ -246,21 +246,29 @@ log.
 Emitter-base junctions held reversed after EN falls
 ---------------------------------------------------
 
-The dc transient with the emitter-base voltage of every npn13G2 added showed
-the diode in the helper's collector 0.96 to 1.37 V reversed (1.37 V at
+The review's dc transient on the extracted core, with the emitter-base voltage
+of every npn13G2 added on a scratch copy, showed the diode in the helper's
+collector 0.96 to 1.37 V reversed (1.37 V at
 fast_cold, 125 C) and the cascode units up to 1.02 V, on the extracted core at
 2.5 V, against the least BVEBO of 1.0 V. Cause: when EN falls the switch opens
 and vcci collapses in 0.1 to 0.3 us, while the helper's collector hc and the
 cascode emitter net casc had no path down, so each emitter stayed where it was
 while the base beside it fell. Fix: a 50 kohm rhigh from hc to vcci (xrhd) and
 one from casc to cb (xrdis), so each node follows the base it faces. With EN
-high each carries about a Vbe over 50 kohm, some 16 uA.
+high each carries about a Vbe over 50 kohm, some 16 uA. With both blocks
+extracted the highest reverse voltage is now 0.39 V, in the helper at
+slow_cold_bcs and -40 C (row veb_reverse, ``make signoff`` at commit
+7a8b57a).
 
 Follower emitter above its falling base
 ---------------------------------------
 
 With the two discharge resistors in, the follower units became the worst:
-up to 0.76 V reversed at -40 C (schematic, slow_cold and slow_hot processes).
+up to 0.76 V reversed at -40 C (slow_cold and slow_hot processes). The
+figures of this entry come from ``signoff sim signoff/miyor.toml dc
+--schematic`` at every corner, 2.5 V and three temperatures, and sparam and
+noise at tt and slow_hot on the schematic, each on a scratch copy of commit
+28bb4cd with the two discharge resistors and one bleed variant.
 Cause: the 27 kohm rhigh bleed held fe and the 10 pF output block for
 microseconds while vcci, and with it the follower's base, fell in 0.1 to
 0.3 us. Tried: 10 kohm of rhigh across the follower's base and emitter
@@ -320,3 +328,40 @@ layout script computes the path from the drawing and prints it, and the
 ballast is the reference's drop at ten times its current less that path:
 rsil 5 by 3.2 um, 1.907 mV at 250 uA against the reference's 1.908 mV at
 25 uA.
+
+Vce above 1.5 V through EN and VCC transitions (open)
+-----------------------------------------------------
+
+Once the dc bench ran EN high, low and high again and ramped VCC, it was made
+to print the highest Vce of every npn13G2 over the whole run as well as at
+the operating points. ``signoff sim signoff/miyor.toml dc`` at every corner,
+2.5 V and -40, 27 and 125 C, both blocks extracted (commit 486d6f4), gives:
+
+- Devices carrying 1 uA or more: up to 2.37 V on a reference unit (tt,
+  -40 C), 2.19 V on the cascode, 1.95 V on the helper, 1.87 V on the sink
+  and 1.53 V on the input units, each for a few to some tens of ns with a
+  few uA. The operating points stay at most 1.29 V.
+- Devices that are off: the helper up to 2.41 V after EN falls, with its base
+  and emitter both clamped; the highest Vcb of any device is 2.43 V, under
+  the least BVCBO of 3.8 V.
+
+Cause. When EN rises the rail switch brings vcci up within a few ns, while
+the cascode base cb follows through its divider and 37 pF, so the cascode
+conducts with the tank at vcci and casc still low. The reference turns on
+with its collector at ibias, about Vbe(helper) + Vbe(reference), 1.6 V at
+-40 C, before its collector current drops the rppd; and released from its
+clamp, ibias first rises at 200 uA into its own capacitance, which took the
+reference to 2.37 V. When EN falls, the clamps act before the rail switch has
+turned off, so the helper's collector is pulled up to vcci by its discharge
+resistor while its base and emitter are held at ground.
+
+Attempts, on scratch copies of the extracted dc deck at tt and -40 C, on the
+reference alone, reading its Vce while its Vbe was 0.5 V or more (2.37 V
+without a change): 2, 5, 10 and 20 pF on ibias gave 1.88, 1.73, 1.67 and
+1.63 V; 0.2, 0.5, 1 and 2 pF across the reference's base resistor gave
+1.70, 1.65, 1.62 and 1.61 V; 20 pF on ibias with 2 pF across the resistor
+gave 1.61 V. None reaches 1.5 V, because the floor of 2 Vbe at turn-on is
+set by the topology, and none was adopted. The fix is a start-up sequence:
+the rail brought up slowly enough for cb and casc to follow, and the bias
+released only once the rail is up; it is listed in ``signoff/pending`` as
+vce_transient and is not designed yet.

@@ -88,6 +88,11 @@ The areas are signoff's figures of the two configurations' LVS. The two
 blocks are not yet placed together as one layout, so the macro's area is not
 yet known; their sum is 164,900 um2.
 
+Open: through the EN and VCC transitions of the dc bench, devices that carry
+1 uA or more see up to 2.37 V of Vce for a few to some tens of ns (the
+operating points stay at most 1.29 V); `doc/failures.rst` gives the cause and
+three attempts, and `signoff/pending` lists it as vce_transient.
+
 At the crossing fast_cold_wcs, outside CI, the top of the band read 16.53 dB
 in the last `make crossings` (core extracted, follower schematic, commit
 eadbb4b), which was not rerun with the follower drawn; `doc/crossings.rst` records three attempts and why that stretch
@@ -150,7 +155,8 @@ signoff` at commit 7a8b57a took 495 s on 8 cores for all three
 configurations, of which the spec group of `signoff run signoff/miyor.toml`
 took 444 s with both blocks extracted.
 
-CI_TIME_LINE
+`.ci/run` on a fresh clone with an empty HOME took 514 s at commit c0089ec
+on 8 cores, of which `make test` took 504 s (pytest 34 s).
 
 ## Use
 
