@@ -205,9 +205,11 @@ volts. The cascode splits the supply: its base sits at 0.81 of vcci on an
 rsil divider, so the input units see about 1.0 V (0.81 of vcci less the
 cascode's Vbe) and the cascode units 0.19 of vcci plus a cold Vbe. The
 reference and the follower's sink carry collector resistors that drop the
-rest (the sink's rppd takes 0.4 V). The highest Vce in any unit is 1.29 V,
-in the follower's sink at fast_cold, 2.5 V and -40 C (dc bench of the
-performance table's run). The emitter-base junction is held too: its
+rest (the sink's rppd takes 0.4 V). The highest Vce in any unit at its
+operating point is 1.29 V, in the follower's sink at fast_cold, 2.5 V and
+-40 C (dc bench of the performance table's run). Through EN edges the
+cascode, reference and sink still see more, up to 2.37 V for a few to some
+tens of ns at a few uA; that is open and listed in ``signoff/pending``. The emitter-base junction is held too: its
 breakdown is 1.0 V at least, and through EN falling and rising and VCC
 ramped down and up with EN low, no npn13G2 is reversed by more than 0.39 V
 (the helper at slow_cold_bcs and -40 C, same run), because every node that
