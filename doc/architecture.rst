@@ -173,15 +173,19 @@ that carries supply, stage, emitter, divider or output current is recorded
 with the dc bench's highest current through it: 14.5 mA of supply, 4.96 mA in
 the input stage and cascode and 1.52 mA in the divider in the core; 8.2 mA in
 the sink and up to 0.4 mA in the bleed in the follower (fast_cold, 2.5 V,
-125 C, or -40 C for the divider). The limits are those of the SG13G2 process
+125 C, or -40 C for the divider; ``signoff sim`` of dc on the schematic at
+commit c859158, and 14.54, 4.97, 8.19 and 0.36 mA with both blocks extracted
+in ``make signoff`` at commit 7a8b57a). The limits are those of the SG13G2 process
 specification, section "Maximum Current Densities": 1 mA per um of Metal1,
 2 mA per um of Metal2 to Metal5, 15 and 16 mA per um of TopMetal1 and
 TopMetal2, and 0.4, 1.4 and 10 mA per cut of Via1 to Via4, TopVia1 and
 TopVia2. A strap drawn in several metals with vias along it shares its
-current by their sheet conductance. The script prints the table (width or
+current by their sheet conductance. The tables hold DC currents only: the inrush when EN
+rises, up to 37 mA for about 17 ns, is not checked against them (see
+``signoff/pending``, vce_transient). The script prints the table (width or
 cuts, current, limit and ratio) in its log, marks a row above the design
 target of 70 % of the limit, and writes no GDS when a row is over the limit.
-In ``make layout`` at this revision the highest ratios are 0.59 in the core
+In ``make layout`` at commit c250b4e the highest ratios are 0.59 in the core
 (the metal1 ground tie beside the reference) and 0.60 in the follower (the
 Metal3 arm from the sink's collectors to the rppd drop).
 

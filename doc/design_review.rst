@@ -359,7 +359,7 @@ specification. No limit was eased for any of them.
        widened or stacked (doc/failures.rst).
      - Each layout script prints its table of straps (width or cuts,
        current, limit) and writes no GDS when one is over its limit; in
-       ``make layout`` the highest ratios are 0.59 in the core and 0.60 in
+       ``make layout`` at commit c250b4e the highest ratios are 0.59 in the core and 0.60 in
        the follower.
    * - B1
      - The low-gain power row, as the plan first put it (at most the

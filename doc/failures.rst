@@ -351,8 +351,11 @@ conducts with the tank at vcci and casc still low. The reference turns on
 with its collector at ibias, about Vbe(helper) + Vbe(reference), 1.6 V at
 -40 C, before its collector current drops the rppd; and released from its
 clamp, ibias first rises at 200 uA into its own capacitance, which took the
-reference to 2.37 V. When EN falls, the clamps act before the rail switch has
-turned off, so the helper's collector is pulled up to vcci by its discharge
+reference to 2.37 V. The same jump of the rail draws up to 37 mA from VCC for about
+17 ns (tt, -40 C, scratch copy of the dc deck with the supply current
+written out), 2.6 times the highest DC supply current that the layout
+tables hold; they check DC currents only. When EN falls, the clamps act
+before the rail switch has turned off, so the helper's collector is pulled up to vcci by its discharge
 resistor while its base and emitter are held at ground.
 
 Attempts, on scratch copies of the extracted dc deck at tt and -40 C, on the

@@ -46,9 +46,10 @@ and 125 C at each corner, and 16 mismatch samples where a row asks (at tt,
 and at slow_hot for the own row s21_mismatch_slow_hot). The model row
 compares the real-number model with the same netlists. `doc/datasheet.rst`
 has every row at every corner. The commits after 7a8b57a change documents,
-comments and the layout scripts' structure only (shared drawing procedures
-and one Makefile rule for both blocks); KLayout's LayoutDiff found the GDS
-that `make layout` writes unchanged by them.
+comments, the layout scripts' structure (shared drawing procedures and one
+Makefile rule for both blocks) and the dc bench's printout (three more
+figures, which no row reads); KLayout's LayoutDiff found the GDS that `make
+layout` writes unchanged by them, and `.ci/run` passed on them.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
