@@ -24,7 +24,7 @@ set helpers 0
 foreach line $netlist {
     if {[string index $line 0] eq "x"} {
         lassign [instance_parts $line] nodes cell
-        if {$cell eq "npn13g2" && [lindex $nodes 1] eq "ibias"} {
+        if {$cell eq "npn13g2" && [lindex $nodes 1] eq "ibias" && [lindex $nodes 0] ne "ibias"} {
             set words [words $line]
             set line_node [lindex $words 3]
             lappend probed [join [lreplace $words 3 3 loop_drive] " "]
@@ -38,7 +38,7 @@ foreach line $netlist {
     lappend probed $line
 }
 if {$helpers != 1} {
-    fail "the simulated netlist has $helpers npn13G2 with the base on ibias, not one helper"
+    fail "the simulated netlist has $helpers npn13G2 with the base on ibias and not diode-connected, not one helper"
 }
 set probed_netlist [file join $work netlist_probed.sp]
 write_text $probed_netlist "* simulated netlist with the loop probe\n[join $probed "\n"]\n"
@@ -54,7 +54,7 @@ write_text $circuit "* MIYOR bias loop circuit
 .param loop_vac=1 loop_iac=0
 vdd vdd 0 {vdd}
 xsup vdd vcc supply
-xib vdd ibias ibias_source
+xib vdd ibias enable ibias_source
 ven enable 0 {vlogic}
 ren enable en 1k
 rs rfin 0 50

@@ -1,4 +1,4 @@
-# MIYOR DC operating point, enabled and disabled
+# MIYOR DC operating point, enabled and disabled, and every EN, IBIAS and VCC transition
 
 proc fail {message} {
     puts stderr "dc: error: $message"
@@ -36,14 +36,30 @@ write_text $circuit "* MIYOR DC bench circuit
 * feed VCC and IBIAS, each through a 0 V source
 xsup vdd vccpin supply
 vicc vccpin vcc 0
-xib vdd ibiaspin ibias_source
+xib vdd ibiaspin ibon ibias_source
 viib ibiaspin ibias 0
 
-* EN high, low for 8 us, high again, then low, and VCC down and up in 100 ns
-* ramps with EN low
-vdd vdd 0 pwl(0 {vdd} 16u {vdd} 16.1u 0 17u 0 17.1u {vdd})
-ven enable 0 pwl(0 {vlogic} 1u {vlogic} 1.0001u 0 9u 0 9.0001u {vlogic} 12u {vlogic} 12.0001u 0)
+* EN and IBIAS, which the transceiver gates with the same enable, in every order:
+*  0 to 1 us    EN high, IBIAS on: the operating point
+*  1 us         EN falls, IBIAS stays on, and EN-low is read at 5 us
+*  5, 6 us      IBIAS off, then back with a 1 ns edge, 1 us before EN rises at 7 us
+* 10 us         EN and IBIAS fall together
+* 13, 14 us     EN rises, IBIAS follows 1 us later with a 1 ns edge
+* 17 us         EN and IBIAS fall together
+* 20, 21 us     EN rises, IBIAS follows 1 us later as a 1 us ramp
+* 25 us         EN and IBIAS fall together
+* 29, 30 us     VCC down and up in 100 ns ramps with EN low
+* 33 us         VCC down again with EN low
+* 33.5 us       EN and IBIAS rise with VCC at 0
+* 34 us         VCC up in 100 ns with EN high
+vdd vdd 0 pwl(0 {vdd} 29u {vdd} 29.1u 0 30u 0 30.1u {vdd} 33u {vdd} 33.1u 0 34u 0 34.1u {vdd})
+ven enable 0 pwl(0 {vlogic} 1u {vlogic} 1.001u 0 7u 0 7.001u {vlogic} 10u {vlogic} 10.001u 0
++ 13u 0 13.001u {vlogic} 17u {vlogic} 17.001u 0 20u 0 20.001u {vlogic} 25u {vlogic} 25.001u 0
++ 33.5u 0 33.501u {vlogic})
 ren enable en 1k
+vibon ibon 0 pwl(0 {vlogic} 5u {vlogic} 5.001u 0 6u 0 6.001u {vlogic} 10u {vlogic} 10.001u 0
++ 14u 0 14.001u {vlogic} 17u {vlogic} 17.001u 0 21u 0 22u {vlogic} 25u {vlogic} 25.001u 0
++ 33.5u 0 33.501u {vlogic})
 
 * terminate both RF ports
 rs rfin 0 50
@@ -97,12 +113,13 @@ if {![llength $npn]} {
 # Find the helper, whose base is on IBIAS, and the bias line at its emitter
 set helpers {}
 foreach entry $npn {
-    if {[string match "$core.*" [dict get $entry path]] && [lindex [dict get $entry nets] 1] eq [dict get $core_port ibias]} {
+    lassign [dict get $entry nets] collector base
+    if {[string match "$core.*" [dict get $entry path]] && $base eq [dict get $core_port ibias] && $collector ne $base} {
         lappend helpers $entry
     }
 }
 if {[llength $helpers] != 1} {
-    fail "[llength $helpers] npn13G2 in the core with the base on ibias, not one helper"
+    fail "[llength $helpers] npn13G2 in the core with the base on ibias and not diode-connected, not one helper"
 }
 lassign [dict get [lindex $helpers 0] nets] helper_collector - bias_line
 puts "helper [dict get [lindex $helpers 0] path], collector $helper_collector, bias line $bias_line"
@@ -130,6 +147,8 @@ foreach entry $npn {
             set name input
         } elseif {$collector eq [dict get $core_port tank]} {
             set name cascode
+        } elseif {$base eq [dict get $core_port ibias] && $collector eq $base} {
+            set name reference_diode
         } elseif {$base eq [dict get $core_port ibias]} {
             set name helper
         } elseif {$emitter eq $helper_collector} {
@@ -152,11 +171,39 @@ foreach entry $npn {
     } else {
         set name other
     }
-    if {$name eq "other"} {
-        puts "$path (c $collector, b $base, e $emitter) fits no block, so only its Vce is judged"
-    }
     dict set unit_name $path $name
     dict incr counts $name
+}
+# A unit fed from the reference's base through a resistor is the rail's ramp copy
+set unit_bases {}
+foreach entry $npn {
+    if {[dict get $unit_name [dict get $entry path]] eq "reference"} {
+        lappend unit_bases [lindex [dict get $entry nets] 1]
+    }
+}
+foreach entry $npn {
+    set path [dict get $entry path]
+    if {[dict get $unit_name $path] ne "other" || ![string match "$core.*" $path]} {
+        continue
+    }
+    set base [lindex [dict get $entry nets] 1]
+    foreach resistor $resistors {
+        lassign [dict get $resistor nets] first second
+        if {($first eq $base && $second in $unit_bases) || ($second eq $base && $first in $unit_bases)} {
+            dict set unit_name $path ramp_copy
+            dict incr counts other -1
+            dict incr counts ramp_copy
+            if {[dict get $counts other] == 0} {
+                dict unset counts other
+            }
+        }
+    }
+}
+foreach entry $npn {
+    if {[dict get $unit_name [dict get $entry path]] eq "other"} {
+        lassign [dict get $entry nets] collector base emitter
+        puts "[dict get $entry path] (c $collector, b $base, e $emitter) fits no block, so only its Vce is judged"
+    }
 }
 puts "npn13G2 found: [join [lmap {name count} $counts {list $name $count}] {, }], and $dummies dummies"
 foreach name {input sink follower} {
@@ -174,8 +221,9 @@ set follower_emitter [lindex $follower_emitters 0]
 puts "follower base $follower_base, emitter $follower_emitter"
 
 # Save the terminals and currents that are read
+set rail [dict get $core_port vcci]
 set saves [list vdd vcc ibias i(vicc) i(viib)]
-foreach net [list $helper_collector $bias_line $follower_base $follower_emitter] {
+foreach net [list $helper_collector $bias_line $follower_base $follower_emitter $rail] {
     if {$net ne "0"} {
         lappend saves $net
     }
@@ -211,6 +259,11 @@ foreach entry $npn {
         "let q${index}_vce_off = vce\[off\]" \
         "let q${index}_vce_peak = vecmax(vce)" \
         "let q${index}_vce_peak_conducting = vecmax(vce*(ic ge 1u))" \
+        "let tenth = vce*(ic ge 0.1*abs(ic\[on\]))" \
+        "let q${index}_vce_tenth = vecmax(tenth)" \
+        "let at_peak = tenth ge q${index}_vce_tenth - 1e-6" \
+        "let q${index}_vce_tenth_t = vecmax(time*at_peak)" \
+        "let q${index}_vce_tenth_i = vecmax(ic*at_peak)" \
         "let q${index}_vcb_peak = vecmax([probe $collector] - [probe $base])" \
         "let q${index}_drift_on = 1e3*abs(vce\[on\] - vce\[on_early\])" \
         "let q${index}_drift_off = 1e3*abs(vce\[off\] - vce\[off_early\])" \
@@ -218,16 +271,30 @@ foreach entry $npn {
         "let q${index}_ib_on = ib\[on\]" \
         "let veb = [probe $emitter] - [probe $base]" \
         "let q${index}_veb = vecmax(veb)" \
-        "let q${index}_veb_en_fall = vecmax(veb*(time ge 1u)*(time lt 9u))" \
-        "let q${index}_veb_en_rise = vecmax(veb*(time ge 9u)*(time lt 12u))" \
-        "let q${index}_veb_supply = vecmax(veb*(time ge 12u))" \
+        "let q${index}_veb_en_fall = vecmax(veb*en_low)" \
+        "let q${index}_veb_en_rise = vecmax(veb*en_high)" \
+        "let q${index}_veb_supply = vecmax(veb*(time ge 29u))" \
         "print q${index}_vce_on q${index}_vce_off q${index}_drift_on q${index}_drift_off q${index}_ic_on q${index}_ib_on" \
-        "print q${index}_vce_peak q${index}_vce_peak_conducting q${index}_vcb_peak q${index}_veb q${index}_veb_en_fall q${index}_veb_en_rise q${index}_veb_supply"
+        "print q${index}_vce_peak q${index}_vce_peak_conducting q${index}_vcb_peak q${index}_veb q${index}_veb_en_fall q${index}_veb_en_rise q${index}_veb_supply" \
+        "print q${index}_vce_tenth q${index}_vce_tenth_t q${index}_vce_tenth_i"
 }
 set index 0
 foreach entry $resistors {
     incr index
     lappend read_lines "let r${index}_i_on = @n.[dict get $entry path].nr1\[ibody\]\[on\]" "print r${index}_i_on"
+}
+
+# Time vcci's rise after each EN rise, and after VCC rises with EN high
+set rises {1 7u 10u EN 2 13u 17u EN 3 20u 25u EN 4 34u 37u VCC}
+set rise_lines {}
+foreach {k start end edge} $rises {
+    set window "(time ge $start)*(time lt $end)"
+    lappend rise_lines \
+        "let t10 = vecmin(time + 1 - $window*([probe $rail] ge 0.1*vcci_on))" \
+        "let t90 = vecmin(time + 1 - $window*([probe $rail] ge 0.9*vcci_on))" \
+        "let rail_start_$k = t10 - $start" \
+        "let rail_rise_$k = t90 - t10" \
+        "print rail_start_$k rail_rise_$k"
 }
 
 # Write the deck
@@ -236,9 +303,11 @@ write_text $deck "MIYOR DC operating point, enabled and disabled
 .include $env(SIGNOFF_HEADER)
 .include $circuit
 
-* Gear integration and a tight charge tolerance: without them the step collapses
-* on an npn13G2's self-heating node when EN rises onto the switched-off macro.
-.options method=gear reltol=1e-4 chgtol=1e-16
+* Gear integration, and gmin raised tenfold: without it the step collapses on an
+* npn13G2's self-heating node at -40 C when a unit that sat at zero current turns on.
+* A tight charge tolerance does the same, but makes the run 20 times longer while
+* EN is low with the bias still up.
+.options method=gear reltol=1e-4 gmin=1e-11
 
 .control
 set num_threads=1
@@ -247,16 +316,30 @@ set numdgt=10
 * save the terminals and currents that are read
 [join $save_lines "\n"]
 
-* Run each disabled phase for 4 us or more. The rhigh pull-up charges the rail
-* switch's gate slowly, so the rail needs about 3 us to collapse.
-tran 5n 20u
+* Each disabled phase lasts 3 us or more: the clamps act about 0.2 us after EN
+* falls and the bias supply goes off about 1 us after it.
+tran 5n 37u
 
-* find the end of each enabled and disabled phase, and 0.5 us before it
+* find the end of the first enabled and disabled phases, 0.5 us before each, and
+* the end of the enabled phase after IBIAS came first
 let on = floor(mean(time le 1u)*length(time) + 0.5) - 1
-let off = floor(mean(time le 9u)*length(time) + 0.5) - 1
-let restart = floor(mean(time le 12u)*length(time) + 0.5) - 1
+let off = floor(mean(time le 5u)*length(time) + 0.5) - 1
+let restart = floor(mean(time le 10u)*length(time) + 0.5) - 1
 let on_early = floor(mean(time le 0.5u)*length(time) + 0.5) - 1
-let off_early = floor(mean(time le 8.5u)*length(time) + 0.5) - 1
+let off_early = floor(mean(time le 4.5u)*length(time) + 0.5) - 1
+let en_high = (time lt 1u) + (time ge 7u)*(time lt 10u) + (time ge 13u)*(time lt 17u) + (time ge 20u)*(time lt 25u)
+let en_low = (time lt 29u) - en_high
+
+* highest VCC current over the whole run, against the EN-high current
+let icc_peak = vecmax(i(vicc))
+let icc_peak_t = vecmax(time*(i(vicc) ge icc_peak - 1e-9))
+let inrush_ratio = icc_peak/i(vicc)\[on\]
+print icc_peak icc_peak_t inrush_ratio
+
+* vcci's 10 to 90 % rise after each EN rise, against its EN-high value; a
+* threshold never reached leaves a time near 1 s
+let vcci_on = [probe $rail]\[on\]
+[join $rise_lines "\n"]
 
 * read the supplies, the helper and the follower
 let vdd_on = v(vdd)\[on\]
@@ -269,6 +352,10 @@ let iib_on = i(viib)\[on\]
 let vce_helper = [probe $helper_collector]\[on\] - [probe $bias_line]\[on\]
 let vbc_helper = v(ibias)\[on\] - [probe $helper_collector]\[on\]
 let vcc_minus_ibias = v(vcc)\[on\] - v(ibias)\[on\]
+
+* least room above the IBIAS pin while VCC is up, through the EN and IBIAS edges
+let vcc_minus_ibias_transient = vecmin(v(vcc) - v(ibias) + 10*(time ge 29u))
+print vcc_minus_ibias_transient
 let vbe_follower_off = [probe $follower_base]\[off\] - [probe $follower_emitter]\[off\]
 print vdd_on ibias_on icc_on icc_drift icc_off icc_restart iib_on
 print vce_helper vbc_helper vcc_minus_ibias vbe_follower_off
@@ -305,7 +392,7 @@ set vce_max_on_v -10
 set vce_max_off_v -10
 set vce_drift_on_mv 0
 set vce_drift_off_mv 0
-foreach name {input cascode reference helper diode follower sink other} {
+foreach name {input cascode reference reference_diode helper diode ramp_copy follower sink other} {
     set ic($name) 0
     set ib($name) 0
 }
@@ -332,11 +419,13 @@ foreach entry $npn {
 puts "highest Vce with EN high at $worst_on, with EN low at $worst_off"
 set vce_max_v [expr {max($vce_max_on_v, $vce_max_off_v)}]
 
-# Take the highest Vce and Vcb over the whole run, the EN and VCC transitions included:
-# Vce at any time, Vce while the collector carries 1 uA or more, and Vcb
+# Take the highest Vce and Vcb over the whole run, the EN, IBIAS and VCC transitions
+# included: Vce at any time, Vce while the collector carries a tenth or more of its own
+# EN-high current, Vce while it carries 1 uA or more, and Vcb
 foreach {figure suffix words} {
     vce_transient_max_v vce_peak "Vce"
-    vce_conducting_max_v vce_peak_conducting "Vce at 1 uA or more"
+    vce_conducting_v vce_tenth "Vce at a tenth or more of its EN-high current"
+    vce_1ua_max_v vce_peak_conducting "Vce at 1 uA or more"
     vcb_transient_max_v vcb_peak "Vcb"
 } {
     set $figure -10
@@ -365,6 +454,36 @@ foreach {figure suffix words} {
         format "%s %.3f V" $name $block_peak($name)}] {, }]"
 }
 
+set index 0
+set vce_conducting_v -10
+foreach entry $npn {
+    incr index
+    if {[value q${index}_vce_tenth] > $vce_conducting_v} {
+        set vce_conducting_v [value q${index}_vce_tenth]
+        set worst_tenth $index
+        set worst_tenth_path [dict get $entry path]
+    }
+}
+puts [format "highest Vce at a tenth or more of its EN-high current: %.3f V at %s (%s), carrying %.4g uA against %.4g uA with EN high, at %.4f us" \
+    $vce_conducting_v $worst_tenth_path [dict get $unit_name $worst_tenth_path] \
+    [expr {1e6 * [value q${worst_tenth}_vce_tenth_i]}] [expr {1e6 * [value q${worst_tenth}_ic_on]}] \
+    [expr {1e6 * [value q${worst_tenth}_vce_tenth_t]}]]
+
+# Take the peak VCC current and the rail's rise after each EN or VCC rise
+puts [format "highest VCC current %.4g mA at %.4f us, %.3f times the EN-high current" \
+    [expr {1e3 * [value icc_peak]}] [expr {1e6 * [value icc_peak_t]}] [value inrush_ratio]]
+set rail_rise_us 1e9
+foreach {k start end edge} $rises {
+    set rail_start [value rail_start_$k]
+    set rail_rise [value rail_rise_$k]
+    if {$rail_start > 0.5 || $rail_rise > 0.5} {
+        fail "vcci never rose from 10 to 90 % of its EN-high value after the $edge rise at $start"
+    }
+    puts [format "%s rise at %s: vcci starts %.4f us after it, rises from 10 to 90 %% in %.4f us" \
+        $edge $start [expr {1e6 * $rail_start}] [expr {1e6 * $rail_rise}]]
+    set rail_rise_us [expr {min($rail_rise_us, 1e6 * $rail_rise)}]
+}
+
 # Take the highest reverse emitter-base voltage over the whole run
 set veb_reverse_max_v -10
 set index 0
@@ -380,7 +499,7 @@ foreach entry $npn {
 puts [format "highest reverse emitter-base voltage %.3f V at %s (%s): %.3f V after EN falls, %.3f V after EN rises, %.3f V over the VCC ramps" \
     $veb_reverse_max_v $worst_veb_path [dict get $unit_name $worst_veb_path] \
     [value q${worst_veb}_veb_en_fall] [value q${worst_veb}_veb_en_rise] [value q${worst_veb}_veb_supply]]
-foreach name {input cascode reference helper diode follower sink other} {
+foreach name {input cascode reference reference_diode helper diode ramp_copy follower sink other} {
     set veb_block($name) -10
 }
 set index 0
@@ -432,9 +551,12 @@ set figures [list \
     vce_drift_on_mv $vce_drift_on_mv \
     vce_drift_off_mv $vce_drift_off_mv \
     vce_transient_max_v $vce_transient_max_v \
-    vce_conducting_max_v $vce_conducting_max_v \
+    vce_conducting_v $vce_conducting_v \
+    vce_1ua_max_v $vce_1ua_max_v \
     vcb_transient_max_v $vcb_transient_max_v \
     veb_reverse_max_v $veb_reverse_max_v \
+    inrush_ratio [value inrush_ratio] \
+    rail_rise_us $rail_rise_us \
     p_mw [expr {1e3 * $vdd_on * ($icc_on + $iib_on)}] \
     icc_drift_ua [value icc_drift] \
     ibias_ua [expr {1e6 * $iib_on}] \
@@ -447,6 +569,7 @@ set figures [list \
     ib_in_ua [expr {1e6 * $ib(input)}] \
     v_ibias_v [value ibias_on] \
     vcc_minus_ibias_v [value vcc_minus_ibias] \
+    vcc_minus_ibias_transient_v [value vcc_minus_ibias_transient] \
     i_off_ua [expr {1e6 * [value icc_off]}] \
     i_restart_ma [expr {1e3 * [value icc_restart]}] \
     vbe_follower_off_v [value vbe_follower_off] \

@@ -60,7 +60,7 @@ set supplies "[follower_include $netlist $root].include $env(SIGNOFF_NETLIST)
 .ends miyor_front
 vdd vdd 0 {vdd}
 xsup vdd vcc supply
-xib vdd ibias ibias_source"
+xib vdd ibias en ibias_source"
 
 # Write the front with the follower's DC currents and its input impedance
 proc front_circuit {currents impedance} {

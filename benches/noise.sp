@@ -6,7 +6,7 @@ MIYOR noise figure
 vdd vdd 0 {vdd}
 xsup vdd vcc supply
 ven en 0 {vlogic}
-xib vdd ibias ibias_source
+xib vdd ibias en ibias_source
 
 vs src 0 dc 0 ac 1
 rs src rfin 50 dtemp=0

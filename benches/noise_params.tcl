@@ -23,7 +23,7 @@ puts $dut "* core under test
 vdd vdd 0 {vdd}
 xsup vdd vcc supply
 ven en 0 {vlogic}
-xib vdd ibias ibias_source
+xib vdd ibias en ibias_source
 xcore nin emit tank lld vcci sinkb ibias en vcc 0 miyor_core
 xle emit 0 coil l=\[le\]
 xll lld vcci coil l=\[lload\]

@@ -10,7 +10,7 @@ MIYOR input 1 dB compression
 vdd vdd 0 {vdd}
 xsup vdd vcc supply
 ven en 0 {vlogic}
-xib vdd ibias ibias_source
+xib vdd ibias en ibias_source
 
 * drive 2.44 GHz from 50 ohm, ramped over 2 ns
 bsrc src 0 v={source_amp}*min(time/2n, 1)*sin(2*pi*2.44e9*time)

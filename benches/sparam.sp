@@ -8,7 +8,7 @@ MIYOR S-parameters
 vdd vdd 0 {vdd}
 xsup vdd vcc supply
 ven en 0 {vlogic}
-xib vdd ibias ibias_source
+xib vdd ibias en ibias_source
 vp1 rfin 0 dc 0 portnum 1 z0 50
 vp2 rfout 0 dc 0 portnum 2 z0 50
 xdut rfin rfout ibias en vcc 0 miyor

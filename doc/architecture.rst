@@ -41,20 +41,23 @@ Blocks
 Block               File                   Contents and sizing
 ==================  =====================  ====================================================================
 bias                bias.sp                Reference of eight npn13G2 Nx=1 (25 uA each), rppd ballast with the DC
-                                           drop of Le and its wiring at 3.5 mA, rppd collector resistor that holds the
-                                           reference Vce below 1.5 V at -40 C, helper npn13G2 bled by 100 uA of
-                                           rppd with its collector fed through a diode-connected npn13G2,
-                                           ratio-scaled rhigh base resistors, and a split input feed (0.5 k to a
-                                           decoupled midpoint, 3.5 k to the base), 4 um wide for matching. The
-                                           ballasts are 1.2 um of rppd, sized for Le's 0.54 ohm plus the drawn
-                                           emitter path's 0.085 ohm. Le at 0.37 nH has 0.57 ohm, and the
-                                           0.03 ohm left over is 0.1 mV at 3.5 mA.
-enable              bias.sp                EN drives a 10 um HV NMOS with a 60 k rhigh pull-up (enb). enb gates the HV
-                                           PMOS rail switch (VCC to vcci, about 6 ohm) and two HV NMOS clamps,
-                                           on the IBIAS pin and on the bias line. With EN low the rail vcci
-                                           discharges through the divider, so no collector holds any voltage.
-                                           A 50 k rhigh from the helper's collector hc to vcci lets hc fall with
-                                           the rail, so the diode's emitter-base junction is not held reversed.
+                                           drop of Le and its wiring at 3.5 mA, a diode-connected npn13G2 with
+                                           50 k across it in the reference's collector, so the reference sits a Vbe
+                                           below the pin at any current, helper npn13G2 bled by 100 uA of rppd with
+                                           its collector held a PMOS Vgs above the bias line by a source follower
+                                           (1 pF on that node), ratio-scaled rhigh base resistors, 15 pF on the
+                                           IBIAS pin, and a split input feed (0.5 k to a decoupled midpoint, 3.5 k
+                                           to the base), 4 um wide for matching. The ballasts are 1.2 um of rppd,
+                                           sized for Le's 0.54 ohm plus the drawn emitter path's 0.085 ohm. Le at
+                                           0.37 nH has 0.57 ohm, and the 0.03 ohm left over is 0.1 mV at 3.5 mA.
+enable              bias.sp                The start-up sequence below. EN drives a 10 um HV NMOS with a 60 k rhigh
+                                           pull-up (enb), inverted to enh. A delayed gate (vbg) switches the bias
+                                           supply vccb and the two HV NMOS clamps, on the IBIAS pin and on the bias
+                                           line. The HV PMOS rail switch (VCC to vcci, about 7 ohm) is pulled on by a
+                                           mirrored copy of one reference unit's current against a 3 pF Miller
+                                           capacitor to vcci, pulled off by a 40 um PMOS on enh, and held off by a
+                                           10 um PMOS while the clamps act. With EN low the rail vcci discharges
+                                           through the divider, so no collector holds any voltage.
 input_stage         input_stage.sp         14 units of npn13G2 Nx=10 at 3.5 mA, mirror ratio 17.5. The unit
                                            count puts Re(Zopt) at 50 ohm at the mirror's current density.
 cascode             cascode.sp             7 units Nx=10, rsil divider at 0.81 of vcci (1 mA, 1 um wide), 37 pF
@@ -87,6 +90,47 @@ emit and casc), and the match was first tuned with it. The extraction gives
 Every npn13G2 runs at 25 uA per Nx in the mirror, so the mirror ratio is the
 area ratio. The reference's eight instances keep the kit's 10 % per-instance
 area mismatch to about 3.5 % in the input and sink currents.
+
+Start-up sequence
+-----------------
+
+The rail is never up while the bias is partly on, because a unit whose
+collector drop has vanished at low current sits near VCC. When EN rises, the
+bias is released first and the rail then ramps. When EN falls, the rail goes
+off first and the clamps act after it.
+
+==========================  ==========================================================
+Step                        Circuit
+==========================  ==========================================================
+EN rises                    enh goes high within a few ns and pulls cl to ground.
+Bias supply up              vbg follows cl through 75 k, and the 40 um PMOS xmbs
+                            brings the helper's supply vccb up within about 50 ns.
+Clamps let go               The clamps on the IBIAS pin and the bias line share vbg,
+                            so they release only once vccb is up and the loop can
+                            hold the pin. An inverter on vbg releases the 10 um
+                            PMOS that holds the switch's gate at VCC just before.
+Bias up                     IBIAS charges the 15 pF on the pin at 13 V/us or less, and
+                            the reference follows. IBIAS may arrive before, with or
+                            after EN.
+Rail ramps                  A copy of one reference unit's current, mirrored twice,
+                            pulls the switch's gate against 3 pF to vcci, so vcci
+                            slews at 2.5 times that current over 3 pF. 200 k
+                            across the last mirror's input holds the rail off until
+                            the bias is about a sixth of the way up.
+EN falls                    A 40 um PMOS pulls the switch's gate to VCC within about
+                            2 ns, and the load takes vcci down with every branch at
+                            its set current.
+Clamps act                  cl rises through 150 k against 5 pF to VCC, and vbg turns
+                            the clamps on 0.2 to 1 us after EN falls, then turns
+                            vccb off.
+==========================  ==========================================================
+
+The capacitor on cl goes to VCC, so cl and vbg follow a VCC ramp and the
+clamps hold from the start. With EN already high as VCC ramps, enh then takes
+cl down, and the sequence runs as at an EN rise, because the 10 um PMOS holds
+the switch's gate at VCC for as long as vbg is high. The ramp copy hangs on refb, which the
+bias loop holds whatever vcci does, and its collector is held at ground with
+the clamps.
 
 Floorplan
 ---------
@@ -180,13 +224,16 @@ specification, section "Maximum Current Densities": 1 mA per um of Metal1,
 2 mA per um of Metal2 to Metal5, 15 and 16 mA per um of TopMetal1 and
 TopMetal2, and 0.4, 1.4 and 10 mA per cut of Via1 to Via4, TopVia1 and
 TopVia2. A strap drawn in several metals with vias along it shares its
-current by their sheet conductance. The tables hold DC currents only: the inrush when EN
-rises, up to 37 mA for about 17 ns, is not checked against them (see
-``signoff/pending``, vce_transient). The script prints the table (width or
+current by their sheet conductance. The tables hold DC currents only. The start-up
+sequence keeps the VCC current at EN rise within inrush_ratio of the EN-high
+current, so the rail switch's straps, which carry at most 0.38 of their
+limits at DC, stay under them through the transient (inrush_ratio in the
+README's results table). The script prints the table (width or
 cuts, current, limit and ratio) in its log, marks a row above the design
 target of 70 % of the limit, and writes no GDS when a row is over the limit.
-In ``make layout`` at commit c250b4e the highest ratios are 0.59 in the core
-(the metal1 ground tie beside the reference) and 0.60 in the follower (the
+In ``make layout`` at the results' commit (README) the highest ratios are
+0.65 in the core (the metal1 ground tie beside the reference, which also
+returns the ramp copy and the enable's NMOS) and 0.60 in the follower (the
 Metal3 arm from the sink's collectors to the rppd drop).
 
 Budgets
@@ -227,37 +274,58 @@ The follower's schematic is included only where that netlist lacks it. With
 both blocks extracted dc finds 59 active npn13G2 and 40 dummies (a dummy
 Nx=10 unit of the core extracts as ten).
 
-dc runs one transient of 20 us: EN high to 1 us, low to 9 us, high again to
-12 us, then low, with VCC ramped from 2.5 V to 0 in 100 ns at 16 us and back
-at 17 us. The enabled figures are read at 1 us and the disabled ones at 9 us.
+dc runs one transient of 33 us, with IBIAS gated by the transceiver's own
+enable as it is in a receiver:
+
+==============  ==============================================================
+Time            Event
+==============  ==============================================================
+0 to 1 us       EN high and IBIAS on, the operating point (read at 1 us)
+1 us            EN falls with IBIAS on; the disabled point is read at 5 us
+5 and 6 us      IBIAS off, then on again with a 1 ns edge, 1 us before EN
+7 us            EN rises
+10 us           EN and IBIAS fall together
+13 and 14 us    EN rises, IBIAS follows 1 us later with a 1 ns edge
+17 us           EN and IBIAS fall together
+20 and 21 us    EN rises, IBIAS follows 1 us later as a 1 us ramp
+25 us           EN and IBIAS fall together
+29 to 30.1 us   VCC down to 0 and back in 100 ns ramps, with EN low
+==============  ==============================================================
+
 Over the whole run it takes the highest reverse emitter-base voltage
-(v(e) - v(b)) of every npn13G2, prints the device and block that set it and
-the peak of each block after EN falls (1 to 9 us), after EN rises (9 to
-12 us) and from 12 us on (EN falling again and the VCC ramps), and prints
-``veb_reverse_max_v`` and ``i_restart_ma`` (the supply current after EN
-rises again). Over the same run it prints, with the device and the peak of
-each block, the highest Vce at any time (``vce_transient_max_v``), the
-highest Vce while the collector carries 1 uA or more
-(``vce_conducting_max_v``) and the highest Vcb (``vcb_transient_max_v``).
-No row reads these three yet; ``signoff/pending`` says why. ngspice runs it with Gear integration and a
-tight charge tolerance, without which the step collapses on an npn13G2's
-self-heating node when EN rises at 125 C.
+(v(e) - v(b)) of every npn13G2 and prints the device and block that set it,
+with the peak after EN falls, after EN rises and over the VCC ramps. It
+prints the highest Vce at any time (``vce_transient_max_v``), while the
+collector carries 1 uA or more (``vce_1ua_max_v``), and while it carries a
+tenth or more of its own EN-high current (``vce_conducting_v``, the row
+vce_conducting), with the device, its current and the time, and the highest
+Vcb. It prints the highest VCC current over the EN-high current
+(``inrush_ratio``) with its time, and for each EN rise the delay and the 10
+to 90 % rise of vcci against its EN-high value (``rail_rise_us`` is the
+shortest). ngspice runs it with Gear integration and gmin raised to 1e-11,
+without which the step collapses on an npn13G2 that turns on from zero
+current at -40 C. A run takes 20 to 60 s.
 
 dc sorts every npn13G2 of the macro into a block by its nets. A unit with every
 terminal on ground is a dummy: it is counted (``npn_dummy_count``) and not
 measured. ``in_ratio`` and ``sink_ratio`` take the input and sink blocks.
 
-=========  ====================================================================
-Block      Found as
-=========  ====================================================================
-input      emitter on emit
-cascode    collector on tank
-helper     base on ibias (exactly one); its collector is hc, its emitter bline
-diode      emitter on hc
-reference  base one kit resistor away from bline (refb)
-sink       in the follower, base on sinkb
-follower   in the follower, collector on vcci; its base is fb
-=========  ====================================================================
+===============  ===============================================================
+Block            Found as
+===============  ===============================================================
+input            emitter on emit
+cascode          collector on tank
+helper           base on ibias and not diode-connected (exactly one); its
+                 collector is hc, its emitter bline
+reference        base one kit resistor away from bline (refb)
+reference_diode  diode-connected on ibias, the reference's collector drop
+ramp_copy        in the core, base one kit resistor away from refb
+sink             in the follower, base on sinkb
+follower         in the follower, collector on vcci; its base is fb
+===============  ===============================================================
+
+A unit that fits no block (the ramp copy's diode) is judged on its Vce and
+reverse emitter-base voltage only.
 
 dc fails when ngspice reports an error, when a value it reads is missing, when
 no npn13G2 is found, or when the enabled phase has not settled (Vce drift over
@@ -267,7 +335,8 @@ its width (2, 1.2 and 0.6 mA per um of w) and prints the highest ratio as
 ``res_current_ratio_max`` with the resistor that sets it.
 
 bias_loop inserts its probe by rewriting the one npn13G2 whose base is on ibias
-in a copy of the netlist, and fails unless exactly one line matches.
+and whose collector is not, in a copy of the netlist, and fails unless exactly
+one line matches.
 
 model is a command bench too. It splits ``circuits/miyor.sp`` at the
 follower's input, simulates the front (match, core and coils) into the

@@ -10,8 +10,8 @@ reactance. With its match it gives about 15.6 dB of gain and a 1.6 dB noise
 figure at 2.44 GHz and typical conditions, from 27 mW (the sign-off run of the
 performance table below).
 
-You place the macro as two drawn blocks, the core ``miyor_core`` (486 x
-261 um) and the follower ``emitter_follower`` (152 x 250 um), with three coils
+You place the macro as two drawn blocks, the core ``miyor_core`` (559 x
+274 um) and the follower ``emitter_follower`` (152 x 250 um), with three coils
 with a Q of 10 at 2.44 GHz (Lg 5.3 nH, Le 0.37 nH and Lload 1.2 nH) and the
 5.4 pF DC block. ``circuits/miyor.sp`` is the whole macro, and every figure
 below is simulated with both blocks extracted from their layouts and the
@@ -38,7 +38,8 @@ a cmim against Lload with a split rsil Q-spoiler, which sets the loaded Q
 near 2 so that the gain stays flat over the band at every corner.
 
 EN switches an HV PMOS between VCC and vcci and clamps IBIAS and the bias
-line. With EN low the supply current at the end of the dc bench's 8 us
+line, in a start-up sequence that brings the bias up before the rail (see
+Turn-on). With EN low the supply current at the end of the dc bench's 8 us
 disabled phase is under 1 uA at every corner, and RFOUT carries only the
 feedthrough of the idle circuit (about -64 dB, the model bench's OFF_GAIN).
 
@@ -50,8 +51,8 @@ Pin      Direction  Level                           Notes
 =======  =========  ==============================  =============================================
 RFIN     input      AC-coupled, 50 ohm              through the DC block and Lg
 RFOUT    output     AC-coupled, 50 ohm              drives the mixer's 50 ohm input model
-IBIAS    input      200 uA at 27 C, PTAT            pin stays at or below VCC - 0.35 V
-EN       input      1.2 V CMOS (1.08 to 1.32 V)     high turns the macro on
+IBIAS    input      200 uA at 27 C, PTAT            pin stays at or below VCC - 0.35 V once settled
+EN       input      1.2 V CMOS (1.08 to 1.32 V)     high turns the macro on; any order with IBIAS
 VCC      supply     2.25 to 2.5 V, 2.4 V typical    at most 1 nH of series inductance at the pin
 GND      ground                                     one ground, tied to the substrate
 =======  =========  ==============================  =============================================
@@ -118,6 +119,36 @@ The core (above) and the follower (below), each drawn by its script in
 .. image:: layout.png
 
 .. image:: layout_follower.png
+
+Turn-on
+-------
+
+You can raise EN and IBIAS in either order, and EN may be high before VCC
+comes up. The macro first releases its bias, and the rail vcci then ramps
+on a copy of the reference current, so the rail waits for IBIAS. The gain is
+within 0.5 dB of its final value 1 us after the later of EN rising and IBIAS
+reaching its value, at every corner (enable_settle). With IBIAS already
+present, vcci starts to rise 0.2 to 0.7 us after EN and takes 0.15 to 0.35 us
+from 10 to 90 %. Over the dc bench's transient the VCC current never exceeds
+1.5 times its operating value (inrush_ratio). When EN falls, the rail switch
+turns off within a few ns and the clamps act 0.2 to 1 us later, so no
+npn13G2 is left conducting at a high Vce.
+
+The table gives the sequence at each corner. The dc bench raises EN once
+1 us after IBIAS, once 1 us before a 1 ns IBIAS edge and once before a 1 us
+IBIAS ramp, and finally ramps VCC up in 100 ns with EN high. The gain column
+comes from the function bench, where IBIAS, EN and a -40 dBm tone start
+together. While the sequence runs, the IBIAS pin can overshoot to within the
+least room given of VCC, less than the 0.35 V that a PMOS mirror needs, for
+some tens of ns. Your mirror then delivers less current for that time, which
+only slows the pin.
+
+.. include:: datasheet_turn_on.rst
+
+The plot shows the EN rise in the function bench at each corner, with both
+blocks extracted (the same sign-off run).
+
+.. image:: turn_on.png
 
 Using the real-number model
 ---------------------------
@@ -237,13 +268,15 @@ need no transformation.
 Planted faults
 --------------
 
-The sign-off runs plant four faults in a copy of the project, each a slip a
-designer could make, and each must fail a row: Le typed as 3.7 nH (s21), the
+The sign-off runs plant five faults in a copy of the project, each a slip a
+designer could make, and each must fail a row: the rail switch's Miller
+capacitor left out of the schematic and the drawn core, so vcci steps up in
+tens of ns at each EN rise (rail_rise), Le typed as 3.7 nH (s21), the
 follower's output block drawn 7.5 um square instead of 75 um (s21; the
 effect of the same slip on the model is in ``doc/failures.rst``), a via
 stack in the core typed 0.2 um off its place, which leaves 0.20 um beside a
 wide Metal1 line (m1_wide_space, in the core's configuration), and the
 follower's metal2 collector straps typed 0.06 um low, 0.23 um from the wide
 emitter strip (mn_wide_space, in the follower's configuration).
-A fifth flips the sign of the correlation in the noise-parameter fit and
+A sixth flips the sign of the correlation in the noise-parameter fit and
 must fail its tests.

@@ -430,11 +430,169 @@ reviewer had raised it.
        -40 C), 2.19 V on the cascode and 1.87 V on the sink, for a few to
        some tens of ns, above the BVCEO of 1.4 to 1.6 V; Vcb stays at most
        2.43 V, under the 3.8 V least BVCBO.
-     - stress at every EN edge; open
-     - Not fixed. Three attempts on the reference (capacitance on ibias,
-       across its base resistor, both) reached 1.61 V at best
-       (``doc/failures.rst``); the fix is a start-up sequence of rail,
-       clamps and bias line.
-     - The dc bench prints ``vce_conducting_max_v`` and
-       ``vcb_transient_max_v`` at every corner; listed in
-       ``signoff/pending`` as vce_transient.
+     - stress at every EN edge
+     - Fixed by the start-up sequence (S1 below). Three earlier attempts
+       on the reference (capacitance on ibias, across its base resistor,
+       both) had reached 1.61 V at best (``doc/failures.rst``).
+     - vce_conducting at every corner and temperature; the dc bench also
+       prints ``vce_transient_max_v`` and ``vcb_transient_max_v``.
+
+Review of the soft start
+------------------------
+
+With both blocks drawn and signed off, the dc transient was rerun on the
+extracted macro with the supply current and the collector currents written
+out (tt, -40 C, 2.5 V). It showed S1. The plan's fix was then given to a
+reviewer who had only the specification, the plan and the circuits, who
+found R1 to R5. Their figures come from emulations on scratch copies of the
+dc and function decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The enable is abrupt. At EN rising the 1000 um rail switch brings
+       vcci up in about 3 ns, and VCC draws 37 mA at its peak against
+       9.2 mA of operating current. IBIAS, released before the bias line is
+       up, charges at 200 uA to 2.40 V, and a reference unit then carries
+       17 to 22 uA at 1.77 to 2.0 V of Vce. The cascode sees 2.1 V for
+       20 ns at 3 uA or less while its base lags.
+     - supply transient for the chip, and overstress at every enable
+     - A start-up sequence in the enable block (see the architecture's
+       "Start-up sequence").
+     - inrush_ratio and vce_conducting, dc bench, every corner at 2.5 V
+       and three temperatures. The planted fault abrupt_rail_switch (the
+       rail switch without its Miller capacitor) fails rail_rise.
+   * - R1
+     - The plan's first order, rail up and then the bias released slowly,
+       cannot meet vce_conducting. With the rail at VCC, a sink unit at a
+       tenth of its current sits at 1.63 to 1.74 V (tt, 2.5 V, -40 to
+       125 C) and the reference at 1.58 V, because their collector drops
+       vanish at low current. EN falling did the same (1.60 V on the sink).
+     - the row fails a design built as planned
+     - The bias is released before the rail ramps, the rail goes off
+       before the clamps act, and the reference's collector drop is a
+       diode, which follows its Vbe at any current.
+     - vce_conducting over both EN edges, every corner and temperature.
+   * - R2
+     - IBIAS gated with EN was never simulated. If IBIAS arrives after the
+       clamp lets go, nothing holds the pin. A 1 ns IBIAS edge with EN high
+       took the reference to 2.16 V (tt, -40 C), and a 1 us ramp to 1.91 V.
+     - a real start-up order escapes every row
+     - The dc transient gates IBIAS once 1 us before EN and twice 1 us
+       after, with a 1 ns edge and with a 1 us ramp. 10 pF on the IBIAS
+       pin slows a 1 ns edge to about 15 V/us, so the reference's base
+       follows. The rail waits for IBIAS, because its gate is pulled down
+       by a copy of the reference current.
+     - vce_conducting and inrush_ratio over those phases.
+   * - R3
+     - inrush_ratio does not hold the ramp that the plan asked for. vcci
+       moves only while the switch's gate crosses a narrow band below VCC,
+       so gate ramps of 0.3 us, 0.1 us and 60 ns gave vcci rises of 32, 14
+       and 9.4 ns (tt, -40 C).
+     - a 10 ns rail passes
+     - The ramp is set on vcci itself, by the Miller capacitor from the
+       switch's gate to vcci.
+     - rail_rise at least 0.1 us at every corner and temperature.
+   * - R4
+     - The locked function rows fail with the sequence. The function bench
+       measured at EN + 420 to 440 ns, while the slow end of the sequence
+       releases the bias at EN + 0.5 to 0.6 us.
+     - locked rows broken by the fix
+     - The two windows end at EN + 1 us and EN + 1.5 us. At slow_cold the
+       clamps were then still letting go too late, and vbg was made twice
+       as fast (``doc/failures.rst``, "Rail still ramping 1 us after EN at
+       slow_cold"). The bench's run time is in the datasheet.
+     - function and function_tt, and enable_settle at most 0.5 dB at every
+       corner.
+   * - R5
+     - A fixed pull-down cannot set the ramp. A 10/0.5 um HV NMOS sinks
+       176 uA at ss, 125 C and EN at 1.08 V, and 887 uA at ff, -40 C and
+       1.32 V, so a 0.5 us slew at slow_hot falls under 0.1 us at
+       fast_cold.
+     - the ramp misses at one end
+     - The plan proposed an rhigh resistor and a kit capacitor on the gate.
+       The design differs. The gate is pulled down by a mirrored copy of one
+       reference unit's current, 25 uA at 27 C, into a 3 pF Miller
+       capacitor to vcci, so the slew follows IBIAS rather than EN's level,
+       and the rail also waits for IBIAS (R2).
+     - rail_rise at every corner and temperature.
+
+The sequence as built was then given to a second reviewer, with only the
+specification, the changed plan and the circuits. The reviewer simulated the
+schematic, on the dc and function benches at every corner and on scratch
+copies of their decks with new stimuli, and found the rows below. Cases found
+sound: EN low for 0.1 to 1 us between two enables (tt, slow_cold and
+fast_cold), EN rising during a VCC ramp, VCC falling with EN high, IBIAS
+missing for 2 ms with EN high, and the current of every resistor through the
+transitions (0.79 of the kit's limit at most). The reviewer ran no AC analysis
+of the gate's Miller loop and no extracted or mismatch cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - EN high as VCC ramps from 0 to 2.5 V in 100 ns. VCC draws 2.32 times
+       its operating current (tt, 27 C), 2.21 (slow_cold, -40 C) and 1.92
+       (fast_cold, 125 C), because the switch's gate is left to the Miller
+       capacitor, and the rail comes up ahead of the bias. With IBIAS
+       missing, vcci stays at 77 % of VCC with no bias.
+     - a row fails in a case that the bench did not run
+     - A 10 um PMOS, driven by an inverter on vbg, holds the gate at VCC
+       while the clamps act (``doc/failures.rst``). The same case then gave
+       1.20.
+     - The dc transient's last phase, VCC up with EN high, under
+       inrush_ratio and rail_rise at every corner and temperature.
+   * - T2
+     - IBIAS arriving with EN as a 1 us ramp. The gain 1 us after EN is
+       71.5 dB from its final value at slow_cold, because vcci is still at
+       0.85 V.
+     - none as specified
+     - No fix. The gain follows IBIAS, so it cannot settle before IBIAS has.
+       The enable time is counted from the later of EN rising and IBIAS
+       reaching its value, as in the function bench, where both rise
+       together. Counted from the end of the ramp, the reviewer read
+       0.0001 dB. The datasheet states the condition.
+     - enable_settle, function bench, every corner.
+   * - T3
+     - IBIAS arriving in 1 ns 1 us after EN, slow_cold at 2.25 V. The pin
+       overshoots to 2.13 V, 0.12 V under VCC, against the 0.35 V that the
+       transceiver's mirror needs. ibias_headroom reads the operating point
+       only.
+     - transient, the source's current dips briefly
+     - 15 pF on the pin (for the reference, ``doc/failures.rst``) raised the
+       least room to 0.19 V (schematic). No further fix: the mirror's
+       output then delivers less current for some tens of ns, which only
+       slows the pin. The dc bench prints the least room through the EN and
+       IBIAS edges, and the datasheet gives it.
+     - The dc bench's figure ``vcc_minus_ibias_transient_v`` at every
+       corner; no row.
+   * - T4
+     - The ramp copy reaches vce_conducting 1.460 V at 3.4 uA (fast_cold,
+       125 C), 0.04 V from the row, and has only 0.33 V of Vce at slow_cold
+       and slow_cold_bcs at 2.25 V.
+     - margin
+     - No change to the copy. Its collector sits a Vbe and a PMOS Vgs below
+       the bias supply, and both drops fall with temperature, so its Vce
+       spans the corners. At 0.33 V it carries 17.5 uA against 19 uA in a
+       reference unit, which only slows the rail's ramp at slow_cold, and
+       enable_settle holds there.
+     - vce_conducting and enable_settle at every corner.
+   * - T5
+     - The plan's start-up table gave 150 k from cl to vbg, and the
+       current-density section the 37 mA inrush of the abrupt design.
+     - documents
+     - Both corrected in ``doc/architecture.rst``.
+     - none

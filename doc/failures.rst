@@ -289,6 +289,17 @@ Gear integration. Cause: an npn13G2's self-heating node went to NaN as the
 switched-off macro turned on. Fix: Gear integration with reltol 1e-4 and
 chgtol 1e-16 in the dc deck; every corner and temperature now runs through.
 
+With the start-up sequence in, the same charge tolerance made each dc run 20
+times longer, about 10 minutes at tt and -40 C. Cause: while EN is low and the
+bias is still up, the bias loop rang at a few hundred MHz with a few hundred
+uV (see "Helper follower bootstrapped at GHz" below), and the tight
+tolerance held the step near 10 ps through it. Without the tolerance, the
+step collapsed on the ramp copy's npn13G2 where it turned on at -40 C. Fix:
+Gear integration with reltol 1e-4 and gmin raised to 1e-11, which adds
+picoamperes to every junction. A dc run now takes 20 to 60 s. Reltol 5e-4
+with the tight tolerance took 43 s, and gmin 1e-10 and a 1e-15 tolerance
+failed at slow_hot (scratch copies of the dc deck, tt at -40 C and slow_hot).
+
 Straps over their current density
 ---------------------------------
 
@@ -329,8 +340,8 @@ ballast is the reference's drop at ten times its current less that path:
 rsil 5 by 3.2 um, 1.907 mV at 250 uA against the reference's 1.908 mV at
 25 uA.
 
-Vce above 1.5 V through EN and VCC transitions (open)
------------------------------------------------------
+Vce above 1.5 V through EN and VCC transitions
+----------------------------------------------
 
 Once the dc bench ran EN high, low and high again and ramped VCC, it was made
 to print the highest Vce of every npn13G2 over the whole run as well as at
@@ -364,7 +375,165 @@ without a change): 2, 5, 10 and 20 pF on ibias gave 1.88, 1.73, 1.67 and
 1.63 V; 0.2, 0.5, 1 and 2 pF across the reference's base resistor gave
 1.70, 1.65, 1.62 and 1.61 V; 20 pF on ibias with 2 pF across the resistor
 gave 1.61 V. None reaches 1.5 V, because the floor of 2 Vbe at turn-on is
-set by the topology, and none was adopted. The fix is a start-up sequence:
-the rail brought up slowly enough for cb and casc to follow, and the bias
-released only once the rail is up; it is listed in ``signoff/pending`` as
-vce_transient and is not designed yet.
+set by the topology, and none was adopted. The fix is a start-up sequence.
+
+Fix. The enable block now releases the bias first and ramps the rail after
+it, and on EN falling turns the rail off at once and clamps the bias later.
+The clamps and the bias supply of the helper (vccb) switch on a delayed gate
+(vbg), the rail switch's gate is pulled down by a copy of one reference
+unit's current into a 3 pF Miller capacitor to vcci, so the rail waits for
+IBIAS and rises over 0.2 to 0.5 us, and a 40 um PMOS pulls the gate up within
+a few ns when EN falls. The reference's collector drop is a diode-connected
+npn13G2 with 50 kohm across it, the helper's collector is held a PMOS Vgs
+above the bias line by a source follower, and 10 pF on the IBIAS pin slows
+the pin enough for the reference base to follow when IBIAS arrives in 1 ns.
+The rows inrush_ratio, rail_rise and vce_conducting hold the sequence at
+every corner and temperature (figures in the README's results table).
+
+Rail held off by a copy of the sink
+-----------------------------------
+
+The first start-up sequence pulled the rail switch's gate down with a copy of
+a sink unit's current, so that the rail would follow the bias. The rail never
+came up. Cause: the sink's base falls while vcci is down, so the copy waited
+for the rail that it was meant to release. Fix: the copy hangs on the
+reference's base refb, which the bias loop holds whatever vcci does.
+
+Ramp copy saturated
+-------------------
+
+With its collector on a PMOS diode from the bias supply alone, the ramp copy
+(xqrg) sat near the supply less one Vgs, about 1.8 V by estimate, while it
+turned on, because the PMOS drop shrinks at low current. Fix: a diode-connected npn13G2 (xqgd) in series with
+the PMOS diode, so the copy's collector sits a Vbe and a Vgs below the supply
+and both drops shrink together. Its Vce at a tenth of its current is now at
+most 1.46 V (schematic dc bench, fast_cold, 125 C, with the final enable
+block), when IBIAS arrives in 1 ns with EN already high.
+
+Helper collector on a diode from the bias supply
+------------------------------------------------
+
+With the helper's collector fed through a diode from the switched bias
+supply, the helper reached 1.74 V of Vce at a tenth of its current while the
+bias line charged from zero. Cause: the diode's drop and the bias line's
+level both follow the helper's own current, and the line starts at ground.
+Fix: a 40 um PMOS source follower holds the collector a Vgs above the bias
+line, fed through 1.7 kohm of rppd from the bias supply, so the helper's Vce
+stays near 1 V at any current.
+
+Trickle start
+-------------
+
+A slow release of the IBIAS clamp, letting the pin charge over about 1 us,
+was tried against the reference's overshoot. It was dropped because IBIAS can
+also arrive 1 us after EN with a 1 ns edge, when the clamp has already let
+go, so the trickle does nothing for that order. The pin capacitor (below)
+covers every order.
+
+Sink at its tenth with the rail up after EN fell
+------------------------------------------------
+
+With the rail switch's gate pulled up only through its resistor, the rail
+stayed up for tens of ns after EN fell while IBIAS and the bias decayed, and
+a sink unit again carried a tenth of its current above 1.5 V, as in the
+abrupt design. Fix: a 40 um PMOS
+(xmgu) pulls the switch's gate to VCC within about 2 ns of EN falling, so the
+load takes vcci down before the bias has decayed.
+
+Reference speed-up capacitor in the bias loop
+---------------------------------------------
+
+A 1 pF cmim across the reference's base resistor let refb follow the bias
+line at once when IBIAS arrived. It also put the bias loop's unity-gain
+crossover at about 7 GHz, where the bias_loop bench read a phase margin of
+360 degrees, a figure with no meaning. Cause: the capacitor bypasses the pole
+at refb, which had kept the loop's crossover near 70 MHz. Fix: the capacitor
+was removed, and 10 pF (82 um square) on the IBIAS pin slows the pin instead,
+to about 15 V/us, which also makes the pin the loop's dominant pole. 2 pF was
+tried first. It left the reference at 1.76 V when IBIAS arrived in 1 ns
+(schematic, slow_cold_bcs, -40 C). With 10 pF the reference stays at most
+1.40 V and the loop's phase margin is 68 to 72 degrees at tt, slow_cold and
+fast_cold.
+
+Helper follower bootstrapped at GHz
+-----------------------------------
+
+With the PMOS follower on the helper's collector, the bias loop's gain fell
+through unity near 67 MHz and rose above it again near 6 GHz, with its phase
+near +90 degrees. In the dc transient the bias loop rang at about 160 MHz
+while EN was low and the bias was still up. Cause: the follower makes the
+helper's collector follow its emitter, which bootstraps the helper's
+base-collector capacitance at high frequency. Fix: 1 pF of cmim from hc to
+ground, which holds hc above a few hundred MHz. The loop then crosses unity
+once, at 50 to 90 MHz with 64 to 72 degrees of phase margin over five
+corners (schematic, bias_loop bench).
+
+Ramp copy's diode reversed with EN low
+--------------------------------------
+
+The dc bench read 0.93 V of reverse emitter-base voltage on the ramp copy's
+diode (xqgd) at fast_cold and 125 C, as VCC fell with EN low. Cause: the
+copy's collector rgc kept its charge once the copy was off, while the bias
+supply and with it the diode's base fell, even below ground as the
+capacitor on vbg coupled it down. A 200 kohm rhigh across the diode fixed the
+reverse voltage but raised the copy's Vce to 1.66 V at a tenth of its current
+when IBIAS arrived, because rgc then started near the supply. Fix: a 1 um
+NMOS on vbg holds rgc at ground whenever the clamps act, so the copy starts
+from a low collector and the diode is never reversed by more than 0.47 V
+(schematic, every corner, 2.5 V, three temperatures).
+
+Rail still ramping 1 us after EN at slow_cold
+---------------------------------------------
+
+The function bench read enable_settle at 0.84 dB at slow_cold, against 0.5 dB,
+with every other corner at 0.01 dB or less (schematic). Cause: vbg, which
+releases the clamps and turns on the helper's bias supply, followed cl
+through 150 kohm, so at slow_cold the clamps let go 0.25 to 0.3 us after EN,
+the rail started near EN + 0.6 us and reached 90 % only near EN + 0.98 us,
+and the gain ran about 1 dB high while the bias settled. Fix: 75 kohm from cl
+to vbg, which releases the clamps sooner. The function bench then read
+0.21 dB at slow_cold (schematic). The two changes below brought it back to
+0.70 dB, 0.07 dB from the gate hold and 0.35 dB from the larger pin
+capacitor, because the bias then comes up later. With the gate's pull-down
+mirror at 2.5 times the ramp copy instead of 2 times, the rail reaches 90 % at
+EN + 0.86 us and the function bench reads 0.12 dB at slow_cold (schematic).
+rail_rise is then 0.15 us at its least (fast_cold, 125 C).
+
+Rail ahead of the bias with EN high at power-up
+-----------------------------------------------
+
+With EN already high as VCC ramped up in 100 ns, VCC drew 2.3 times its
+operating current (tt, 27 C, schematic, a scratch copy of the dc deck). Cause:
+the switch's gate is pulled up only by the PMOS on enh, which is off with EN
+high, so the Miller capacitor held the gate near vcci while VCC rose. The
+rail came up to 1.9 V while the clamps still held the bias off, and when they
+let go the load took vcci down and the switch fed the rail decoupling and the
+load together. Fix: a 10 um PMOS holds the gate at VCC while vbg is high,
+driven by an inverter on vbg, so the rail waits for the clamps whatever EN
+does. The same case gave 1.20 with it. The dc transient now ends with VCC
+ramped up with EN high, and inrush_ratio and rail_rise cover that edge.
+
+Reference near 1.5 V with the core extracted
+--------------------------------------------
+
+With 10 pF on the IBIAS pin, the whole ``make signoff`` run read
+vce_conducting at 1.494 V, on a reference unit carrying 1.95 uA when IBIAS
+arrived in 1 ns with EN already high (fast_cold, -40 C, both blocks
+extracted), against 1.36 V on the schematic. Cause: the extracted wiring on
+the bias line and refb slows the reference's base, so the pin overshoots
+further before the reference takes the current. Fix: 15 pF on the pin (two
+70.71 um squares). On the schematic the same unit fell from 1.36 to 1.23 V.
+
+KLU lost the operating point
+----------------------------
+
+With the extracted netlists, the function bench's 1.7 us transient took
+about 7 minutes at tt and over 12 at slow_hot, most of it in factoring the
+matrix. KLU (``.options klu``) gave the same gain and enable_settle to five
+digits at tt in 162 s against about 400 s, and was first set in the function,
+p1db, iip3 and dc decks. A whole ``make signoff`` then failed. The p1db deck's
+operating point did not converge at slow_hot ("timestep too small" on an
+input unit), where Sparse converges, and the dc deck failed the same way at
+125 C with the planted fault abrupt_rail_switch. Fix: KLU stays only in the
+function bench, whose transient starts from VCC at zero, so it needs no
+biased operating point. The other decks keep Sparse.

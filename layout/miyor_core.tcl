@@ -53,15 +53,15 @@ for {set r 0} {$r <= 15} {incr r} {
 }
 
 # Substrate ring and ties
-set left -64
+set left -137
 set right 422
-set top 261
+set top 274
 tie $left 1 $right 2.2
 tie $left [expr {$top - 1.2}] $right $top
 tie $left 1 [expr {$left + 1.2}] $top
 tie [expr {$right - 1.2}] 1 $right $top
-tie 15 1 16.2 200
-tie 41 1 42.2 198
+tie 15 1 16.2 [expr {$top - 1.2}]
+tie 41 1 42.2 204
 tie 77 1 78.2 198
 tie 18 181 38 182.2
 rect metal1 15.5 181 18.5 182.2
@@ -192,19 +192,33 @@ for {set r 0} {$r <= 15} {incr r} {
         rect via1 41.1 [expr {$y - 0.5}] 42.1 [expr {$y + 0.5}]
     }
 }
-rect metal1 38 [expr {[row 1] + 1.02}] 38.8 135.15
-rect metal1 28.5 [expr {[row 1] - 1.26}] 29.3 [expr {[row 14] - 1.02}]
+rect metal1 38 [expr {[row 1] + 1.02}] 38.8 140.7
+rect metal1 28.5 [expr {[row 1] - 1.26}] 29.3 129.3
 
-# Reference collector resistor from ibias
-resistor rppd xrrc 38.4 141 1 11.3
+# Reference collector diode
+place npn13g2_nx1 xqrd 34 141.6
+rect metal2 33.075 140.815 38.8 141.6
+rect metal2 38.0 139.9 38.8 141.6
+rect via1 38.1 140.0 38.7 140.6
+rect metal1 34.9 140.34 35.8 140.58
+rect metal1 34.9 142.61 35.8 142.85
+rect metal1 35.0 140.34 35.8 143.65
+rect metal1 35.0 142.85 37.9 143.65
+rect metal1 37.0 142.85 37.9 147.6
+
+# Discharge across the diode
+resistor rhigh xrrd 39.6 137.45 0.5 18.4
+rect metal1 38.8 127.25 39.83 128.05
+rect metal1 37.92 146.85 39.83 147.65
 
 # Reference base resistor and bleed, joined at bline
-resistor rhigh xrrb 8 60 1 49.3
-rect via1 7.6 34.4 8.4 35.0
+resistor rhigh xrrb 8 60 1 43.8
+rect via1 7.6 37.15 8.4 37.75
+rect metal2 7.5 34.35 8.5 37.85
 rect metal2 7.5 34.35 29.3 35.1
 rect via1 28.5 34.4 29.3 35.05
 resistor rppd xrbl 8 112 1 32.4
-rect metal1 7.52 84.85 8.48 95.8
+rect metal1 7.52 82.1 8.48 95.8
 rect metal1 7.52 128.4 16.2 129.2
 
 # Input feed, split at fmid, and the sink feed
@@ -230,9 +244,8 @@ stack -5.5 71.0 -2.5 71.75 1 3
 rect metal3 [expr {$left + 2}] 71.0 44.5 71.9
 stack 43.5 71.0 44.5 71.9 1 3
 
-# Helper and the diode in its collector
+# Helper
 place npn13g2_nx1 xqh 8 150
-place npn13g2_nx1 xqd 8 166
 rect metal2 7.5 93.4 8.5 149.3
 rect metal1 2.5 148.74 7.1 148.98
 rect metal1 2.5 148.2 4.0 149.5
@@ -240,39 +253,87 @@ stack 2.6 148.3 3.9 149.4 1 3
 rect metal1 8.9 151.02 12.2 151.46
 rect metal1 11.0 150.9 12.2 151.9
 rect via1 11.1 151.0 12.1 151.8
-rect metal2 11.0 150.9 12.2 166.6
-rect metal2 8.7 165.3 12.2 166.6
-rect metal1 3.0 164.74 7.1 164.98
-rect metal1 3.0 167.02 8.9 167.46
-rect metal1 3.0 164.74 3.8 167.46
-rect metal1 1.5 166 3.8 168.3
-stack 1.5 166 3.8 168.3 1 7
-rect metal7 1.5 166 3.8 246
+rect metal2 11.0 150.9 12.2 173.2
 
-# Discharge across the diode, from hc up to the vcci riser
-resistor rhigh xrhd 11.6 182 0.5 18.4
-rect metal2 11.0 166.6 12.2 172.7
-rect via1 11.4 171.9 11.8 172.5
-rect metal1 1.4 191.4 11.83 192.2
-stack 1.5 190.5 3.8 192.8 1 7
+# Helper collector feed
+resistor rppd xrhc 13.2 160 1 6.5
+rect via1 12.75 155.8 13.65 156.5
+rect metal2 11.0 155.7 13.75 156.6
+rect via1 12.75 163.5 13.65 164.2
 
-# Bleed and base currents of the helper, 0.1 to 0.2 mA
-foreach level {1 2 3 4 5 6} {
-    via_current "diode feed from vcci" via$level [cuts via$level 1.5 166 3.8 168.3] 0.2
+# Source follower, its nwell on hc
+# The source and drain straps cross the middle of the fingers, so that no strip carries
+# more than about half of its two fingers' current.
+mos sg13_hv_pmos xmhf 6 174 10 0.45 4
+strap 6 0.45 4 1 172.4 173.2 4.9 12.2
+strap 6 0.45 4 0 174.6 175.4 -61.0 7.9
+rect nwell 3.0 167.6 11.3 180.4
+rect nsubdiff 9.6 169.0 10.8 179.0
+rect nsubdiffcont 9.8 169.2 10.6 178.8
+rect via1 9.8 172.4 10.6 173.2
+rect metal1 7.5 179.045 8.6 179.9
+stack 7.6 179.15 8.4 179.85 1 4
+
+# The follower's drain current goes to the divider's own ground strap, away from the
+# reference's tie, where it would shift the reference emitters.
+stack -60.8 174.6 -58.2 175.4 2 4
+
+# hc capacitor below the helper, grounded on the reference's tie
+device cap_cmim xchc -6 119 w 26 l 26 lmax 75 wmax 75
+rect metal6 4.0 128.0 12.6 131.8
+rect metal6 10.6 128.0 12.6 155.5
+stack 11.1 152.3 12.1 155.0 2 6
+rect metal5 7.0 106.0 16.1 114.0
+stack 15.2 106.2 16.0 113.8 1 5
+
+# Start-up currents in mA: the bias supply at 125 C, and the feed of the helper and its
+# follower at 2.5 V
+set supply_bias_ma 0.5
+set follower_ma 0.4
+strap_current "helper collector feed" metal2 0.9 $follower_ma
+via_current "helper collector feed" via1 [cuts via1 12.75 155.8 13.65 156.5] $follower_ma
+via_current "bias supply to the feed" via1 [cuts via1 12.75 163.5 13.65 164.2] $follower_ma
+
+# A strip carries two fingers, and the part of its current picked up beyond its via runs along it
+set finger_strip [expr {10 - 0.14}]
+set strip_share [expr {max(172.4 - 168.975, 178.835 - 173.2) / $finger_strip}]
+strap_current "follower strip" metal1 0.26 [expr {$strip_share * $follower_ma / 2}]
+via_current "follower drain strips" via1 [expr {3 * [cuts via1 -0.13 174.6 0.13 175.4]}] $follower_ma
+via_current "follower source strips" via1 [expr {2 * [cuts via1 -0.13 172.4 0.13 173.2]}] $follower_ma
+strap_current "follower source strap" metal2 0.8 $follower_ma
+strap_current "follower ground line" metal2 0.8 $follower_ma
+foreach level {2 3} {
+    via_current "follower ground to the strap" via$level [cuts via$level -60.8 174.6 -58.2 175.4] $follower_ma
 }
 
-# ibias: helper base, reference collector resistor, clamp, left edge
+# ibias: helper base, reference diode, clamp, left edge
 stack 37.92 146.85 38.88 147.6 1 3
 rect metal3 [expr {$left + 2}] 148.3 38.9 149.4
 rect metal3 37.9 146.8 38.9 149.4
 strap_current "ibias line and port" metal3 1.1 $ibias_ma
 foreach level {1 2} {
-    via_current "ibias to reference collector" via$level [cuts via$level 37.92 146.85 38.88 147.6] $ibias_ma
+    via_current "ibias to reference diode" via$level [cuts via$level 37.92 146.85 38.88 147.6] $ibias_ma
 }
 strap_current "reference collector bus" metal1 0.8 $ibias_ma
 
-# The reference, the bleed and the enable return through the tie beside the reference
-strap_current "reference ground tie" metal1 0.8 [expr {$ibias_ma + 0.2}]
+# ibias capacitor, beside the left ring
+# It is drawn as two 70.71 um squares in parallel, one each side of the ibias line,
+# because one MIM may not exceed 5625 um2 (MIM.g). The halves hold the 100 um square's
+# area, so LVS merges them into xcib.
+device cap_cmim xcib_lower -99.245 110.945 w 70.71 l 70.71 lmax 70.71 wmax 70.71
+device cap_cmim xcib_upper -99.245 186.755 w 70.71 l 70.71 lmax 70.71 wmax 70.71
+stack -93.4 148.4 -91.8 149.3 3 6
+rect metal6 -94.0 145.8 -91.2 151.8
+
+# Ground plates stacked down onto the ring, clear of the sinkb and en pins
+stack -136.8 106.0 -136.0 146.5 1 5
+stack -136.8 151.5 -136.0 193.5 1 5
+rect metal5 -136.9 105.9 -134.0 146.9
+rect metal5 -136.9 150.8 -134.0 193.6
+
+# The reference, the bleed, the enable and the ramp copy return through the tie beside
+# the reference. The rgc clamp conducts only with EN low, while the bleed is off.
+strap_current "reference ground tie" metal1 0.8 [expr {$ibias_ma + 0.2 + 0.05}]
 
 # bline up to the clamp
 stack 7.5 140 8.5 141 2 4
@@ -300,7 +361,6 @@ rect metal2 33.6 181.2 34.4 188.6
 rect metal1 27.56 191.045 28.44 193.3
 rect via1 21.5 192.8 22.5 193.25
 rect via1 27.6 192.8 28.4 193.25
-rect metal2 21 192.75 36.3 193.3
 rect metal2 35.5 190.8 36.3 193.3
 rect metal1 33.12 192.545 34.88 194.5
 rect via1 33.5 193.8 34.5 194.4
@@ -308,8 +368,11 @@ rect metal2 33.4 193.7 34.6 196.4
 stack 33.4 195.2 34.6 196.4 2 3
 rect metal3 [expr {$left + 2}] 195.2 34.6 196.4
 stack 35.5 192.5 36.9 193.9 2 3
-rect metal3 35.5 192.5 36.9 239.4
-rect metal3 35.5 238.2 301 239.4
+rect metal3 35.5 192.5 36.9 243.8
+
+# Clamp gates to vbg
+rect metal2 17.0 192.75 29.0 193.3
+rect metal2 17.0 192.75 17.8 245.4
 
 # Cascode divider: eight rsil in series below cb, two above, all 1 um wide
 # Every head is stacked to metal3 over 2 um beyond its pad, and the links are drawn in
@@ -357,7 +420,7 @@ foreach level {1 2} {
 }
 
 # Ground end: a Metal4 strap of its own down the left side to the gnd pin, so that the
-# divider's current stays off the substrate ring
+# divider's current, and the helper follower's, stay off the substrate ring
 set ground_x1 -61.0
 set ground_x2 -58.0
 divider_link $ground_x1 $y1 -39.52 $y2
@@ -369,10 +432,10 @@ foreach level {1 2 3} {
     via_current "divider to ground strap" via$level [cuts via$level [expr {$ground_x1 + 0.1}] [expr {$y1 + 0.1}] \
         [expr {$ground_x2 - 0.1}] [expr {$y2 - 0.1}]] $divider_ma
 }
-strap_current "divider ground strap" metal4 [expr {$ground_x2 - $ground_x1}] $divider_ma
-set ground_ma [expr {$divider_ma + $ibias_ma + 0.2}]
+strap_current "divider ground strap" metal4 [expr {$ground_x2 - $ground_x1}] [expr {$divider_ma + $follower_ma}]
+set ground_ma [expr {$divider_ma + $follower_ma + $ibias_ma + 0.2 + 0.05}]
 foreach level {1 2 3} {
-    via_current "ground strap to gnd pin" via$level [cuts via$level 0.1 1.1 9.9 2.1] $divider_ma
+    via_current "ground strap to gnd pin" via$level [cuts via$level 0.1 1.1 9.9 2.1] [expr {$divider_ma + $follower_ma}]
 }
 strap_current "gnd pin" metal1 10.0 $ground_ma
 
@@ -460,7 +523,7 @@ foreach level {1 2} {
 }
 strap_current "lld strap and port" metal3 [expr {$series_bottom - $lld_bottom}] $stage_ma
 
-# Rail switch, its pull-up and its nwell tie
+# Rail switch and its nwell tie
 # Every finger strip carries metal2 with via1 along it. The drain strips rise through a
 # metal3 plate over the lower part of the fingers to TopMetal2, which joins the vcci rail,
 # and the source strips through a metal3 plate over the upper part to Metal4, where the
@@ -522,15 +585,281 @@ stack 275 239.8 276.2 240.6 1 4
 rect metal2 277 215 281 215.8
 rect metal2 277 215 278 236.5
 rect via2 277.1 229.6 277.9 236.4
-resistor rhigh xrpu 268 226 0.5 20.2
-rect via1 267.8 236.4 268.2 237.0
-rect metal2 267.7 234.5 268.3 237.1
-rect metal2 267.7 235.5 278 236.5
-stack 267.55 214.2 268.45 215.86 1 3
-rect metal3 267.55 214.2 268.45 239.4
 rect via1 299 238.3 301 238.75
 rect metal2 299 238.2 301 239.4
 stack 299 238.2 301 239.4 2 3
+
+# g from the switch gate to the start-up block
+rect metal3 37.5 238.2 301 239.4
+
+# Start-up tracks above the divider, in metal3: enb, vbg, vccb and g
+rect metal3 -53.6 243.0 36.9 243.8
+rect metal3 -55.1 244.6 17.9 245.4
+rect metal3 -30.4 246.0 13.85 247.0
+rect metal3 -38.3 247.8 38.5 248.6
+rect metal3 37.5 238.2 38.5 248.6
+rect via2 17.1 244.7 17.7 245.3
+
+# VCC line for the start-up block
+# It is 4 um wide, so that it drops under 5 mV, against the 30 mV that xmbs is sized for.
+rect metal4 -61.6 251.8 $vcc_x1 255.8
+
+# cl timing capacitor
+device cap_cmim xccl -32 164.5 w 58 l 58 lmax 75 wmax 75
+rect metal5 -61.6 193.5 -59.6 255.8
+rect via4 -61.5 251.9 -59.7 255.7
+rect metal6 -58.8 193.0 -55.2 207.1
+stack -58.3 205.0 -55.7 206.6 1 6
+rect metal6 -21.4 193.0 -19.0 260.9
+
+# cl to vbg and clr
+resistor rhigh xrcl -58 234.4 0.5 55.2
+# xrbg is half as long, with its foot on cl beside xrcl's
+resistor rhigh xrbg -56 220.6 0.5 27.6
+stack -58.2 262.25 -57.8 262.95 1 3
+rect metal3 -58.3 262.15 -57.7 269.3
+rect metal3 -58.3 268.5 -45.7 269.3
+rect metal1 -56.23 234.6 -54.4 235.4
+rect via1 -54.9 234.7 -54.5 235.3
+rect metal2 -55.0 234.6 -54.4 245.4
+rect via2 -54.9 244.7 -54.5 245.3
+
+# VCC PMOS: inverter, cl pull-up, gate pull-up and bias supply switch
+mos sg13_hv_pmos xmhp -50.5 265 4 0.45 1
+mos sg13_hv_pmos xmcp -46.5 266.5 1 0.45 1
+mos sg13_hv_pmos xmgu -41 262 10 0.45 4
+mos sg13_hv_pmos xmbs -33.5 262 10 0.45 4
+rect nwell -52.3 252.7 -30.3 268.6
+rect nsubdiff -51.8 253.2 -30.8 254.4
+rect nsubdiffcont -51.6 253.4 -31.0 254.2
+stack -51.2 253.4 -50.6 254.2 1 4
+stack -47.2 253.4 -46.6 254.2 1 4
+stack -41.5 253.4 -40.5 254.2 1 4
+stack -34.0 253.4 -33.0 254.2 1 4
+
+# Sources to VCC
+rect via1 -51.045 263.2 -50.785 264.0
+rect metal2 -51.2 253.3 -50.6 264.1
+rect via1 -47.045 266.05 -46.785 266.75
+rect metal2 -47.2 253.3 -46.6 266.85
+strap -41 0.45 4 0 260.4 261.2 -42.9 -39.1
+rect metal2 -41.4 253.3 -40.6 261.2
+strap -33.5 0.45 4 0 260.4 261.2 -35.4 -31.6
+rect metal2 -33.9 253.3 -33.1 261.2
+
+# enb to the inverter input
+rect metal1 -53.5 267.045 -50.085 267.9
+rect via1 -53.4 267.1 -53.0 267.85
+rect metal2 -53.5 243.0 -52.9 267.95
+rect via2 -53.4 243.1 -53.0 243.7
+
+# enh to xmcp, xmgu and xmcn
+rect via1 -50.215 265.0 -49.955 265.8
+rect metal2 -50.3 265.0 -47.6 265.8
+rect metal2 -48.2 265.0 -47.6 267.95
+rect metal1 -48.3 267.045 -39.34 267.9
+rect via1 -48.1 267.1 -47.7 267.85
+rect via1 -40.0 267.1 -39.6 267.85
+rect metal2 -40.1 267.0 -39.5 270.4
+rect metal2 -40.1 269.6 -21.2 270.4
+
+# clr from xmcp to xrcl
+rect via1 -46.215 266.05 -45.955 266.75
+rect metal2 -46.3 266.0 -45.7 269.4
+rect via2 -46.2 268.6 -45.8 269.2
+
+# Gate pull-up drain to the g track
+strap -41 0.45 4 1 262.6 263.4 -42.0 -37.4
+rect metal2 -38.2 247.8 -37.4 263.4
+rect via2 -38.1 247.9 -37.5 248.5
+
+# Bias supply switch drain and gate
+strap -33.5 0.45 4 1 262.6 263.4 -34.5 -29.2
+rect metal2 -30.2 246.0 -29.2 263.4
+rect via2 -30.1 246.1 -29.3 246.9
+rect metal1 -36.4 267.045 -31.84 267.9
+rect via1 -36.2 267.1 -35.8 267.85
+rect metal2 -36.3 244.6 -35.7 267.95
+rect via2 -36.2 244.7 -35.8 245.3
+
+# Inverter NMOS and cl pull-down, with their tie
+mos sg13_hv_nmos xmhn -26.5 264 4 0.5 1
+mos sg13_hv_nmos xmcn -21.5 265 2 0.5 1
+tie -24.6 259.5 -23.4 $top
+rect metal1 -26.19 262.2 -24.4 262.9
+rect metal1 -23.6 264.2 -21.81 264.9
+rect metal1 -28.7 266.045 -26.06 266.9
+rect via1 -28.5 266.1 -28.1 266.85
+rect metal2 -28.6 243.0 -28.0 266.95
+rect via2 -28.5 243.1 -28.1 243.7
+rect via1 -27.07 263.0 -26.81 263.8
+rect metal2 -27.3 262.9 -26.7 270.4
+rect via1 -21.7 266.1 -21.3 266.85
+rect metal2 -21.8 266.0 -21.2 270.4
+rect via1 -21.19 264.1 -20.93 264.9
+rect metal2 -21.3 259.0 -20.3 264.95
+stack -20.9 259.0 -19.5 260.4 2 6
+
+# Gate hold: an inverter on vbg, and the g pull-up that it drives
+mos sg13_hv_nmos xmhdn -16.0 264 2 0.5 1
+mos sg13_hv_pmos xmhdp -12.0 264.5 1 0.45 1
+mos sg13_hv_pmos xmgh -7.5 262 10 0.45 1
+tie -19.2 259.5 -18.0 $top
+rect metal1 -18.4 263.2 -16.31 263.9
+rect nwell -14.0 252.7 -5.0 268.6
+rect nsubdiff -13.5 253.2 -5.5 254.4
+rect nsubdiffcont -13.3 253.4 -5.7 254.2
+stack -12.7 253.4 -12.1 254.2 1 4
+stack -6.6 253.4 -6.0 254.2 1 4
+
+# Sources to VCC
+rect metal1 -12.545 253.4 -12.285 264.0
+rect metal1 -7.215 253.4 -6.955 257.1
+
+# vbg to both gates
+rect metal1 -16.44 265.045 -11.585 265.9
+rect via1 -14.2 265.1 -13.8 265.85
+rect metal2 -14.3 244.6 -13.7 265.95
+rect via2 -14.2 244.7 -13.8 245.3
+
+# hold from both drains to the pull-up gate
+rect via1 -15.69 263.2 -15.43 264.0
+rect metal2 -15.8 263.1 -15.2 269.0
+rect via1 -11.715 264.05 -11.455 264.75
+rect metal2 -11.9 263.95 -11.3 269.0
+rect via1 -7.7 267.1 -7.3 267.85
+rect metal2 -7.8 267.0 -7.2 269.0
+rect metal2 -15.8 268.2 -7.2 269.0
+
+# Pull-up drain to the g track
+rect via1 -8.045 257.2 -7.785 258.0
+rect metal2 -8.2 247.8 -7.6 258.1
+rect via2 -8.1 247.9 -7.7 248.5
+
+# Mirror on the bias supply, its nwell on vccb
+mos sg13_hv_pmos xmgp1 2 262 12 1 1
+mos sg13_hv_pmos xmgp2 6 262 12 1 1
+rect nwell 0.0 251.7 9.5 269.5
+rect nsubdiff 0.7 252.2 8.8 253.4
+rect nsubdiffcont 0.9 252.4 8.6 253.2
+rect via1 8.0 252.5 8.6 253.1
+rect metal2 7.9 252.4 8.7 257.1
+rect via1 1.18 256.3 1.44 257.1
+rect via1 5.18 256.3 5.44 257.1
+rect metal2 1.0 256.3 13.75 257.1
+rect metal1 2.56 267.7 2.82 268.2
+rect metal1 1.31 268.045 9.0 268.9
+rect via1 8.3 268.1 8.9 268.85
+
+# vccb riser
+rect metal2 12.7 163.4 13.75 257.1
+rect via2 12.8 246.1 13.65 246.9
+
+# Ramp copy, base resistor and ballast
+resistor rhigh xrgb 33.5 210.6 0.5 18.4
+rect metal2 28.4 128.3 30.5 129.3
+rect via1 28.5 128.4 29.3 129.2
+rect metal2 29.7 128.3 30.5 201.2
+rect metal2 29.7 200.4 33.75 201.2
+rect via1 33.29 200.45 33.71 201.15
+place npn13g2_nx1 xqrg 25 224
+rect metal1 33.27 220.0 33.73 222.98
+rect metal1 25.9 222.74 33.73 222.98
+resistor rppd xrrg 25 212 5 1.2
+rect via1 24.7 212.9 25.3 213.5
+rect metal2 24.6 212.8 25.4 223.6
+rect metal1 16.0 210.4 22.6 211.2
+
+# Base filter capacitor
+device cap_cmim xcgb 50 213.5 w 18 l 18 lmax 75 wmax 75
+rect metal1 33.27 220.0 37.7 220.8
+stack 37.6 220.0 39.0 221.6 1 6
+rect metal6 37.1 219.5 42.0 222.1
+rect metal5 40.4 201.4 43.0 204.0
+stack 41.2 201.5 42.0 203.0 1 5
+
+# Diode into the mirror
+place npn13g2_nx1 xqgd 25 234
+rect metal1 22.6 225.01 24.1 225.25
+rect metal1 22.6 225.0 23.4 225.8
+rect via1 22.7 225.1 23.3 225.7
+rect metal2 22.6 225.0 23.4 234.5
+rect metal2 22.6 233.5 24.1 234.5
+rect metal1 25.9 232.74 27.4 232.98
+rect metal1 25.9 235.01 27.4 235.25
+rect metal1 26.6 232.74 27.4 236.1
+rect metal1 26.6 235.3 29.8 236.1
+rect via1 29.1 235.4 29.7 236.0
+rect metal2 29.0 235.3 29.8 268.9
+rect metal2 8.2 268.1 29.8 268.9
+
+# rgc clamp beside the ramp copy, gate on the vbg riser
+mos sg13_hv_nmos xmcr 19.9 229.2 1 0.5 1
+rect metal1 20.21 228.85 23.4 229.45
+rect via1 22.75 228.9 23.25 229.4
+rect metal1 15.5 228.85 19.59 229.45
+rect metal1 16.9 229.745 20.34 230.6
+rect via1 17.1 229.8 17.7 230.55
+
+# Off resistor and the g pull-down mirror
+resistor rhigh xroff -1.5 212.4 0.5 73.6
+rect via1 -1.7 174.7 -1.3 175.3
+rect via1 -1.7 249.5 -1.3 250.1
+rect metal2 -1.8 249.3 -1.0 262.8
+rect via1 6.56 262.05 6.82 262.75
+rect metal2 -1.8 262.0 18.3 262.8
+mos sg13_hv_nmos xmgn1 20 263 2 2 1
+mos sg13_hv_nmos xmgn2 25.5 261.5 5 2 1
+rect metal1 17.5 264.045 26.69 264.9
+rect metal2 17.5 262.0 18.3 264.9
+rect via1 17.6 264.1 18.2 264.85
+rect metal1 21.06 263.7 21.32 264.2
+rect metal1 16.0 262.2 18.94 262.9
+rect via1 24.18 260.2 24.44 260.9
+rect metal2 15.2 260.1 24.5 261.0
+rect via1 15.3 260.2 15.9 260.9
+rect via1 26.56 262.8 26.82 263.6
+rect metal2 26.4 247.8 27.2 263.7
+rect via2 26.5 247.9 27.1 248.5
+
+# Capacitor from vbg to vccb
+device cap_cmim xcbg -2 226 w 16 l 16 lmax 75 wmax 75
+rect metal6 5.0 226.0 18.3 228.0
+stack 17.0 226.5 17.8 227.5 2 6
+rect metal5 6.0 219.9 13.85 221.7
+stack 12.7 220.0 13.75 221.6 2 5
+
+# enb pull-up
+resistor rhigh xrpu 4 222.9 0.5 20.2
+rect via1 3.77 211.85 4.23 212.55
+rect metal2 3.6 211.7 5.8 212.7
+rect via2 5.1 211.8 5.7 212.6
+rect metal3 4.9 211.6 36.9 212.6
+rect via1 3.77 233.25 4.23 233.95
+rect metal2 3.6 233.2 4.4 254.5
+stack 3.6 253.2 4.4 254.4 2 4
+
+# Miller capacitor under the vcci rail
+device cap_cmim xcm 62.5 247.5 w 45 l 45 lmax 75 wmax 75
+rect metal5 85.0 239.5 91.5 246.5
+stack 88 240.5 91 245.5 5 7
+rect metal6 84 231.5 91.5 235.1
+stack 88 232 91 234.6 3 6
+rect metal3 88 232 91 239.4
+
+# Bias supply: switch sources and drains, track and riser down to the helper's feed
+strap_current "start-up supply line" metal4 4.0 [expr {$supply_bias_ma + 0.05}]
+foreach level {1 2 3} {
+    via_current "bias supply switch source" via$level [cuts via$level -34.0 253.4 -33.0 254.2] $supply_bias_ma
+}
+set strip_share [expr {max(260.4 - 256.975, 266.835 - 261.2) / $finger_strip}]
+strap_current "bias supply switch strip" metal1 0.26 [expr {$strip_share * $supply_bias_ma / 2}]
+via_current "bias supply switch strips" via1 [expr {3 * [cuts via1 -0.13 260.4 0.13 261.2]}] $supply_bias_ma
+strap_current "bias supply switch straps" metal2 0.8 $supply_bias_ma
+strap_current "bias supply track" metal3 1.0 $supply_bias_ma
+via_current "bias supply track" via2 [cuts via2 -30.1 246.1 -29.3 246.9] $supply_bias_ma
+via_current "bias supply riser" via2 [cuts via2 12.8 246.1 13.65 246.9] $supply_bias_ma
+strap_current "bias supply riser" metal2 1.05 $supply_bias_ma
 
 # vcci rail
 rect metal7 -14.1 240 $right 246

@@ -45,7 +45,10 @@ DATA = {
     "sparam": ("sparam_curves.dat", ["frequency", "s21_db", "s11_db"], 100, (2.40e9, 2.48e9)),
     "noise": ("noise_curve.dat", ["frequency", "nf_curve_db"], 40, (2.40e9, 2.48e9)),
     "p1db": ("p1db_gains.dat", ["levels", "gains"], 8, (-40.0, -10.0)),
+    "function": ("turn_on.txt", ["time", "vicc#branch", "v(xdut.vcci)", "v(ibias)", "v(en)", "v(envelope)"],
+                 1000, (0.0, 1.7e-6)),
 }
+EN_RISE_S = 200e-9
 
 
 class DataError(Exception):
@@ -265,6 +268,36 @@ def plot_compression(curves, ip1db, model, source, path):
     save(figure, path)
 
 
+def plot_turn_on(curves, source, path):
+    figure, panels = plt.subplots(4, 1, sharex=True, figsize=(7, 7.6))
+    for corner in CORNERS:
+        table = curves[corner]
+        time_us = (table[:, 0] - EN_RISE_S) * 1e6
+        colour = COLOURS[corner]
+        panels[0].plot(time_us, table[:, 1] * 1e3, color=colour, lw=1.0, label=LABELS[corner])
+        panels[1].plot(time_us, table[:, 2], color=colour, lw=1.0)
+        panels[2].plot(time_us, table[:, 3], color=colour, lw=1.0)
+
+        # the envelope is the output's mean square over 2 ns, as a peak amplitude
+        panels[3].plot(time_us, np.sqrt(2 * np.maximum(table[:, 5], 0)) * 1e3, color=colour, lw=1.0)
+    panels[1].plot(time_us, curves["tt"][:, 4], color="#888888", lw=1.0, ls="--", label="EN (tt)")
+    panels[0].set_ylabel("VCC current (mA)")
+    panels[1].set_ylabel("vcci (V)")
+    panels[2].set_ylabel("IBIAS pin (V)")
+    panels[3].set_ylabel("RFOUT envelope (mV)")
+    panels[3].set_xlabel("Time from EN rising (us); IBIAS and the -40 dBm tone start with EN")
+    for axes in panels:
+        axes.axvline(1.0, color="#d62728", ls=":", lw=1.0)
+        axes.grid(True, color="#dddddd", lw=0.6)
+    panels[0].set_title("MIYOR turn-on, function bench; dotted: EN + 1 us, where enable_settle is read", fontsize=10)
+    panels[0].legend(fontsize=7, loc="upper left", ncol=2)
+    panels[1].legend(fontsize=7, loc="lower right")
+    panels[3].set_xlim(-0.2, 1.5)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    caption(figure, source)
+    save(figure, path)
+
+
 def describe(folders):
     # A whole signoff run leaves report.json with its verdict, and signoff sim leaves none.
     names = []
@@ -303,8 +336,9 @@ def main():
         gains, gains_source = read_bench(options.folders, "p1db")
         ip1db = read_ip1db(options.folders)
         model = read_model(options.model) if options.model else None
+        turn_on, turn_on_source = read_bench(options.folders, "function")
 
-        # draw the three plots
+        # draw the four plots
         os.makedirs(options.out, exist_ok=True)
         plot_sparam(sparam, sparam_source,
                     os.path.join(options.out, "s_parameters.png"))
@@ -315,6 +349,7 @@ def main():
             gains_caption += f"\ndashed: real-number model with parameters from the same run, {options.model}"
         plot_compression(gains, ip1db, model, gains_caption,
                          os.path.join(options.out, "gain_compression.png"))
+        plot_turn_on(turn_on, turn_on_source, os.path.join(options.out, "turn_on.png"))
     except DataError as error:
         sys.exit(f"plot_datasheet: error: {error}")
 
