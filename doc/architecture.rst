@@ -274,7 +274,7 @@ The follower's schematic is included only where that netlist lacks it. With
 both blocks extracted dc finds 59 active npn13G2 and 40 dummies (a dummy
 Nx=10 unit of the core extracts as ten).
 
-dc runs one transient of 33 us, with IBIAS gated by the transceiver's own
+dc runs one transient of 37 us, with IBIAS gated by the transceiver's own
 enable as it is in a receiver:
 
 ==============  ==============================================================
@@ -290,6 +290,9 @@ Time            Event
 20 and 21 us    EN rises, IBIAS follows 1 us later as a 1 us ramp
 25 us           EN and IBIAS fall together
 29 to 30.1 us   VCC down to 0 and back in 100 ns ramps, with EN low
+33 to 33.1 us   VCC down to 0 with EN low
+33.5 us         EN and IBIAS rise with VCC at 0
+34 to 34.1 us   VCC up in a 100 ns ramp with EN high (the fourth rise)
 ==============  ==============================================================
 
 Over the whole run it takes the highest reverse emitter-base voltage
@@ -300,7 +303,7 @@ collector carries 1 uA or more (``vce_1ua_max_v``), and while it carries a
 tenth or more of its own EN-high current (``vce_conducting_v``, the row
 vce_conducting), with the device, its current and the time, and the highest
 Vcb. It prints the highest VCC current over the EN-high current
-(``inrush_ratio``) with its time, and for each EN rise the delay and the 10
+(``inrush_ratio``) with its time, and for each EN rise, and for the VCC ramp with EN high, the delay and the 10
 to 90 % rise of vcci against its EN-high value (``rail_rise_us`` is the
 shortest). ngspice runs it with Gear integration and gmin raised to 1e-11,
 without which the step collapses on an npn13G2 that turns on from zero
