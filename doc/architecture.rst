@@ -240,24 +240,27 @@ Budgets
 -------
 
 The design column comes from the sparam, noise and dc benches at tt in the
-whole ``signoff run signoff/miyor.toml`` at commit 7a8b57a (``make
-signoff``), with both blocks extracted.
+whole ``signoff run signoff/miyor.toml`` at commit 7e3082e (``make
+signoff``), with both blocks extracted, and the layout scripts' logs of
+``make layout`` at that commit.
 
 =====================  ===============================  ============================================================
 Quantity               Limit                            Design at tt
 =====================  ===============================  ============================================================
-Supply current         36 mW at tt                      11.2 mA (27.0 mW): input 3.5, follower sink 6.1, bleed 0.3,
+Supply current         36 mW at tt                      27.6 mW at 2.4 V: input 3.5 mA, follower sink 6.1, bleed 0.3,
                                                         divider 1.0, helper 0.1, enable 0.04, IBIAS 0.2
 Noise figure           4.0 dB, 3.0 dB stretch at tt     1.6 dB; Lg loss (R = 8 ohm) is the largest share
 S21                    13 dB over 2.40 to 2.48 GHz      15.6 dB; stage gain about wT/(2 w Rs) times R_L
-S21 spread             3 dB                             2.4 dB over five corners and 16 mismatch samples
+S21 spread             3 dB                             2.3 dB over five corners and 16 mismatch samples
 Emitter path           none                             0.085 ohm from the emit port to the input units, 1.36 ohm a
                                                         sink unit to gnd (layout scripts), each in its ballast
-Reverse Vbe            0.8 V (own row)                  0.35 V at tt, 2.5 V; 0.39 V at most (slow_cold_bcs, -40 C)
-Current density        70 % of the process limit        0.59 in the core, 0.60 in the follower (layout scripts)
+Reverse Vbe            0.8 V (own row)                  0.44 V at most over the dc transient (fast_cold, -40 C)
+Current density        70 % of the process limit        0.65 in the core, 0.60 in the follower (layout scripts)
 Rollett K, delta       K > 1, delta < 1                 K above 40, delta at most 0.95 at 100 MHz (both ports
                                                         blocked there)
-Vce, 2.5 V             1.5 V, both EN states            cascode (1 - 0.81) vcci + Vbe(cold); EN low: rail off
+Vce, 2.5 V             1.5 V, both EN states            1.29 V at the operating point; 1.498 V at a tenth of the
+                                                        current through the transient (the ramp copy, fast_cold,
+                                                        125 C), against a 1.4 V target
 =====================  ===============================  ============================================================
 
 Benches

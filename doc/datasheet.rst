@@ -128,8 +128,9 @@ comes up. The macro first releases its bias, and the rail vcci then ramps
 on a copy of the reference current, so the rail waits for IBIAS. The gain is
 within 0.5 dB of its final value 1 us after the later of EN rising and IBIAS
 reaching its value, at every corner (enable_settle). With IBIAS already
-present, vcci starts to rise 0.2 to 0.7 us after EN and takes 0.15 to 0.35 us
-from 10 to 90 %. Over the dc bench's transient the VCC current never exceeds
+present, vcci starts to rise 0.2 to 0.7 us after EN and takes 0.15 to 0.27 us
+from 10 to 90 %; when IBIAS comes in as a 1 us ramp after EN, the rail follows
+it and takes up to 0.85 us. Over the dc bench's transient the VCC current never exceeds
 1.5 times its operating value (inrush_ratio). When EN falls, the rail switch
 turns off within a few ns and the clamps act 0.2 to 1 us later, so no
 npn13G2 is left conducting at a high Vce.

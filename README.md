@@ -34,65 +34,67 @@ in the plan and what covers each, `doc/crossings.rst` the crossings, and
 
 ## Results
 
-Every column comes from one whole `make signoff` at commit 7a8b57a, in
+Every column comes from one whole `make signoff` at commit 7e3082e, in
 which all three configurations ended in SIGNOFF PASS: `signoff/miyor.toml`
-with both blocks extracted (core and follower), and each block's own
-configuration with that block extracted. It covers the four corners of the
-locked limits (tt at 2.4 V and 27 C; slow_hot, ss at 2.25 V and 125 C;
-slow_cold, ss at 2.25 V and -40 C; fast_cold, ff at 2.5 V and -40 C), the
-project's fifth corner slow_cold_bcs (ss at 2.25 V and -40 C with wcs
-npn13G2 and bcs resistors and capacitors), the dc rows at 2.5 V and -40, 27
-and 125 C at each corner, and 16 mismatch samples where a row asks (at tt,
-and at slow_hot for the own row s21_mismatch_slow_hot). The model row
-compares the real-number model with the same netlists. `doc/datasheet.rst`
-has every row at every corner. The commits after 7a8b57a change documents,
-comments, the layout scripts' structure (shared drawing procedures and one
-Makefile rule for both blocks) and the dc bench's printout (three more
-figures, which no row reads); KLayout's LayoutDiff found the GDS that `make
-layout` writes unchanged by them, and `.ci/run` passed on them.
+with both blocks extracted (core and follower, capacitance only), and each
+block's own configuration with that block extracted. It covers the four
+corners of the locked limits (tt at 2.4 V and 27 C; slow_hot, ss at 2.25 V
+and 125 C; slow_cold, ss at 2.25 V and -40 C; fast_cold, ff at 2.5 V and
+-40 C), the project's fifth corner slow_cold_bcs (ss at 2.25 V and -40 C
+with wcs npn13G2 and bcs resistors and capacitors), the dc rows at 2.5 V and
+-40, 27 and 125 C at each corner, and 16 mismatch samples where a row asks
+(at tt, and at slow_hot for the own row s21_mismatch_slow_hot). The model
+row compares the real-number model with the same netlists. `doc/datasheet.rst`
+has every row at every corner.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| Noise figure, 2.44 GHz, match included | at most 4.0 dB | 1.61 dB | 2.53 dB (slow_hot) |
+| Noise figure, 2.44 GHz, match included | at most 4.0 dB | 1.61 dB | 2.54 dB (slow_hot) |
 | Noise figure at tt (stretch) | at most 3.0 dB | 1.61 dB | |
-| S21, 2.40 to 2.48 GHz | at least 13 dB | 15.60 dB | 13.61 dB (slow_hot) |
-| S21, mismatch run at tt | at least 13 dB | | 15.42 dB |
-| S21, mismatch run at slow_hot (own row) | at least 13 dB | | 13.38 dB |
-| Top of the band, mismatch run (stretch) | at most 16 dB | | 15.97 dB |
-| S21 spread (goal) | at most 3 dB | | 2.37 dB |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -21.92 dB | -15.79 dB (fast_cold) |
-| Rollett K, 0.1 to 20 GHz | above 1 | 68 | 46 (slow_cold_bcs) |
-| Rollett delta, 0.1 to 20 GHz | below 1 | 0.943 | 0.957 (fast_cold) |
-| Bias loop phase margin | at least 45 deg | 73.4 deg | 73.4 deg (tt) |
-| Input P1dB | at least -22 dBm | -18.33 dBm | -20.28 dBm (slow_cold) |
-| IIP3 (stretch, tt) | at least -10 dBm | -8.51 dBm | |
-| Supply power (tt) | at most 36 mW | 27.0 mW | |
-| Highest Vce, 2.5 V, EN high | at most 1.5 V | 1.28 V | 1.29 V (fast_cold, -40 C) |
-| Whole macro, power-up and enable | at least 13 dB | 15.64 dB | 13.70 dB (slow_hot) |
-| Model against S21 at 2.44 GHz | at most 0.5 dB | 0.086 dB | 0.096 dB (slow_hot) |
-| Highest Vce with EN low, 2.5 V (own row) | at most 1.5 V | 0.07 V | 0.08 V (slow_cold_bcs, 125 C) |
-| VCC less the IBIAS pin voltage (own row) | at least 0.35 V | 0.84 V | 0.54 V (slow_cold) |
-| Highest reverse emitter-base voltage over EN and VCC transitions, 2.5 V (own row) | at most 0.8 V | 0.35 V | 0.39 V (slow_cold_bcs, -40 C) |
-| Resistor current against the kit's limit (own row) | at most 1 | 0.51 | 0.74 (fast_cold) |
-| S21 with the core alone extracted (`miyor_core.toml`) | at least 13 dB | 15.64 dB | 13.68 dB (slow_hot) |
-| S21 with the follower alone extracted (`emitter_follower.toml`) | at least 13 dB | 15.78 dB | 13.89 dB (slow_cold_bcs) |
+| S21, 2.40 to 2.48 GHz | at least 13 dB | 15.60 dB | 13.52 dB (slow_hot) |
+| S21, mismatch run at tt | at least 13 dB | | 15.36 dB |
+| S21, mismatch run at slow_hot (own row) | at least 13 dB | | 13.37 dB |
+| Top of the band (stretch) | at most 16 dB | | 15.79 dB (fast_cold) |
+| Top of the band, mismatch run (stretch) | at most 16 dB | | 15.83 dB |
+| S21 spread (goal) | at most 3 dB | | 2.31 dB |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -21.69 dB | -15.90 dB (fast_cold) |
+| Rollett K, 0.1 to 20 GHz | above 1 | | 45 (slow_cold_bcs) |
+| Rollett delta, 0.1 to 20 GHz | below 1 | | 0.958 (fast_cold) |
+| Bias loop phase margin | at least 45 deg | | 64.7 deg (fast_cold) |
+| Input P1dB | at least -22 dBm | | -20.27 dBm (slow_cold) |
+| IIP3 (stretch, tt) | at least -10 dBm | -8.58 dBm | |
+| Supply power (tt) | at most 36 mW | 27.6 mW | |
+| Highest Vce, 2.5 V, EN high | at most 1.5 V | | 1.29 V (slow_cold_bcs, -40 C) |
+| Whole macro, power-up and enable (tt) | at least 13 dB | 15.63 dB | |
+| Whole macro, power-up and enable, every corner | at least 13 dB | | 13.62 dB (slow_hot) |
+| Model against S21 at 2.44 GHz | at most 0.5 dB | | 0.099 dB (slow_hot) |
+| Highest Vce with EN low, 2.5 V (own row) | at most 1.5 V | | 0.60 V (slow_hot, -40 C) |
+| VCC less the IBIAS pin voltage (own row) | at least 0.35 V | | 0.54 V (slow_cold) |
+| Highest reverse emitter-base voltage over EN and VCC transitions, 2.5 V (own row) | at most 0.8 V | | 0.44 V (fast_cold, -40 C) |
+| Peak VCC current over the EN-high current, dc transient, 2.5 V (own row inrush_ratio) | at most 1.5 | | 1.35 (tt, -40 C) |
+| vcci 10 to 90 % rise at each EN rise and at the VCC ramp with EN high, 2.5 V (own row rail_rise) | at least 0.1 us | | 0.145 us (fast_cold, 125 C) |
+| Highest Vce of an npn13G2 carrying a tenth of its current, dc transient, 2.5 V (own row vce_conducting) | at most 1.5 V | | 1.498 V (fast_cold, 125 C) |
+| Gain 1 us after enable against its final value (own row enable_settle) | at most 0.5 dB | | 0.17 dB (slow_cold) |
+| Resistor current against the kit's limit (own row) | at most 1 | | 0.74 (fast_cold) |
+| S21 with the core alone extracted (`miyor_core.toml`) | at least 13 dB | | met, SIGNOFF PASS |
+| S21 with the follower alone extracted (`emitter_follower.toml`) | at least 13 dB | | met, SIGNOFF PASS |
 | DRC errors, core and follower | none | 0 and 0 | |
 | LVS | match | both match | |
 | Own layout rule rows (LU.b, wide spacings), core and follower | 0 each | 0 | |
 
+vce_conducting holds with 2 mV of margin: the highest figure is the soft
+start's ramp-copy device (xbias_xqrg) at 14.1 us in the fast_cold run at
+125 C, carrying 3.2 uA of its 32 uA while the rail ramps after a 1 ns IBIAS
+edge. The row is met at every corner and temperature; the design target of
+1.4 V is not.
+
 | Layout | Size | Area |
 |---|---|---|
-| `miyor_core` | 486 x 261 um | 126,880 um2 |
+| `miyor_core` | 559 x 274 um | 153,199 um2 |
 | `emitter_follower` | 152 x 250 um | 38,020 um2 |
 
 The areas are signoff's figures of the two configurations' LVS. The two
-blocks are not yet placed together as one layout, so the macro's area is not
-yet known; their sum is 164,900 um2.
-
-Open: through the EN and VCC transitions of the dc bench, devices that carry
-1 uA or more see up to 2.37 V of Vce for a few to some tens of ns (the
-operating points stay at most 1.29 V); `doc/failures.rst` gives the cause and
-three attempts, and `signoff/pending` lists it as vce_transient.
+blocks are not yet placed together as one layout; their sum is 191,220 um2.
 
 At the crossing fast_cold_wcs, outside CI, the top of the band read 16.53 dB
 in the last `make crossings` (core extracted, follower schematic, commit
@@ -149,12 +151,12 @@ tt --samples 0`, one ngspice thread each:
 | sparam | | 5 s |
 | model (commit 4d578be) | 24 s | 48 s |
 
-The table's bench times are from before the follower was drawn. The dc bench
-now runs a 20 us transient through EN and VCC transitions; at one point
-(fast_cold, 125 C, 2.5 V) with both blocks extracted it took 32 s. `make
-signoff` at commit 7a8b57a took 495 s on 8 cores for all three
-configurations, of which the spec group of `signoff run signoff/miyor.toml`
-took 444 s with both blocks extracted.
+The table's bench times are from before the follower was drawn. In the
+whole `make signoff` at commit 7e3082e (8 cores, every configuration in
+parallel runs) the function bench took 175 to 200 s a corner with both
+blocks extracted, and `make signoff` took 1425 s of wall time for all three
+configurations, of which the spec group of `signoff/miyor.toml` took 725 s
+and its faults 665 s.
 
 `.ci/run` on a fresh clone with an empty HOME took 514 s at commit c0089ec
 on 8 cores, of which `make test` took 504 s (pytest 34 s).
