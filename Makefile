@@ -19,7 +19,7 @@ characterise:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-layout: build/layout/miyor_core.gds build/layout/emitter_follower.gds
+layout: build/layout/miyor_core.gds build/layout/emitter_follower.gds build/layout/miyor_macro.gds
 
 build/layout/npn13g2_nx10.gds: layout/kit_cells.py
 	mkdir -p build/layout
@@ -35,6 +35,22 @@ build/layout/%.gds: layout/%.tcl layout/drawing.tcl layout/current_density.tcl l
 	cd build/layout && $(PYTHON) ../../layout/kit_cells.py finish $*.gds
 	@grep "emitter path:" build/layout/$*.log || { echo "layout: no emitter path figure in build/layout/$*.log"; exit 1; }
 	@grep -q "^current density: strap" build/layout/$*.log || { echo "layout: no current-density table in build/layout/$*.log"; exit 1; }
+
+# The hard macro places both blocks' GDS, draws the straps between them, the ring and the
+# ports, prints its returns and current-density table, and writes its abstract with
+# Magic's lef write; a shared return over budget or a strap over its limit stops it
+build/layout/miyor_macro.gds: layout/miyor_macro.tcl layout/drawing.tcl layout/current_density.tcl build/layout/miyor_core.gds build/layout/emitter_follower.gds
+	rm -f $@ build/layout/miyor_macro.lef build/layout/miyor_macro.log
+	cd build/layout && $(MAGIC) ../../layout/miyor_macro.tcl > miyor_macro.log 2>&1
+	@if grep -i "error\|couldn't\|can't\|invalid" build/layout/miyor_macro.log; then \
+	    echo "layout: Magic reported the lines above; see build/layout/miyor_macro.log"; exit 1; fi
+	@test -s $@ || { echo "layout: no build/layout/miyor_macro.gds"; exit 1; }
+	@test -s build/layout/miyor_macro.lef || { echo "layout: no build/layout/miyor_macro.lef"; exit 1; }
+	@grep "shared return:\|follower return:\|sinkb strap:" build/layout/miyor_macro.log | grep -c . | grep -qx 3 || { echo "layout: no returns in build/layout/miyor_macro.log"; exit 1; }
+	@grep -q "^current density: strap" build/layout/miyor_macro.log || { echo "layout: no current-density table in build/layout/miyor_macro.log"; exit 1; }
+	@grep "shared return:" build/layout/miyor_macro.log
+
+build/layout/miyor_macro.lef: build/layout/miyor_macro.gds
 
 # Pictures for the documents: the drawn core, then the curves of a whole sign-off run
 SIGNOFF_RUN ?= build/signoff/miyor

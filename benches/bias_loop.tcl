@@ -47,7 +47,7 @@ write_text $probed_netlist "* simulated netlist with the loop probe\n[join $prob
 set circuit [file join $work loop_circuit.sp]
 write_text $circuit "* MIYOR bias loop circuit
 .include $probed_netlist
-[follower_include $netlist $root].include $root/benches/ibias_source.sp
+[schematic_include $netlist $root].include $root/benches/ibias_source.sp
 .include $root/benches/supply.sp
 .include $root/circuits/coil.sp
 .include $root/circuits/miyor.sp

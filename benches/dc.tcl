@@ -28,7 +28,7 @@ puts "read [llength $netlist] lines of $env(SIGNOFF_NETLIST)"
 set circuit [file join $work dc_circuit.sp]
 write_text $circuit "* MIYOR DC bench circuit
 .include $env(SIGNOFF_NETLIST)
-[follower_include $netlist $root].include $root/benches/ibias_source.sp
+[schematic_include $netlist $root].include $root/benches/ibias_source.sp
 .include $root/benches/supply.sp
 .include $root/circuits/coil.sp
 .include $root/circuits/miyor.sp

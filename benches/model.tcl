@@ -31,6 +31,34 @@ if {![dict exists $macro_cells miyor]} {
     fail "circuits/miyor.sp defines no miyor"
 }
 lassign [dict get $macro_cells miyor] macro_ports macro_body
+# Open the hard macro in place, so that its follower stands in miyor's body
+lassign [netlist_parse [netlist_lines [file join $root circuits miyor_macro.sp]]] - hard_cells
+if {![dict exists $hard_cells miyor_macro]} {
+    fail "circuits/miyor_macro.sp defines no miyor_macro"
+}
+lassign [dict get $hard_cells miyor_macro] hard_ports hard_body
+set opened {}
+foreach line $macro_body {
+    lassign [instance_parts $line] nodes cell
+    if {[string index $line 0] ne "x" || $cell ne "miyor_macro"} {
+        lappend opened $line
+        continue
+    }
+    set mapping {}
+    foreach port $hard_ports node $nodes {
+        dict set mapping $port $node
+    }
+    foreach inner $hard_body {
+        set words [words $inner]
+        lassign [instance_parts $inner] inner_nodes inner_cell inner_parameters
+        if {[string index $inner 0] ne "x" || [dict size $inner_parameters]} {
+            fail "miyor_macro holds '$inner', which this bench can't open"
+        }
+        set mapped [lmap node $inner_nodes {expr {[dict exists $mapping $node] ? [dict get $mapping $node] : $node}}]
+        lappend opened "[lindex $words 0] [join $mapped] $inner_cell"
+    }
+}
+set macro_body $opened
 set follower_lines {}
 set front_body {}
 foreach line $macro_body {
@@ -50,7 +78,7 @@ if {$macro_ports ne {rfin rfout ibias en vcc gnd} || $follower_out ne "rfout" ||
 }
 puts "follower input $follower_in, rail $follower_vcci, sink base $follower_sinkb"
 
-set supplies "[follower_include $netlist $root].include $env(SIGNOFF_NETLIST)
+set supplies "[schematic_include $netlist $root].include $env(SIGNOFF_NETLIST)
 .include $root/benches/ibias_source.sp
 .include $root/benches/supply.sp
 .include $root/circuits/coil.sp
@@ -100,7 +128,7 @@ proc run_front {name currents impedance} {
 proc run_follower {name front sink_feed} {
     global work header frequency root netlist env
     lassign $sink_feed sink_open_v sink_ohm
-    set circuit "[follower_include $netlist $root].include $env(SIGNOFF_NETLIST)
+    set circuit "[schematic_include $netlist $root].include $env(SIGNOFF_NETLIST)
 vin in 0 dc [dict get $front tank_dc_v] ac 1
 vrail vcci 0 dc [dict get $front vcci_dc_v]
 vsink feed 0 dc $sink_open_v

@@ -226,16 +226,41 @@ proc spice_number {text} {
     return [expr {$mantissa * $scale}]
 }
 
-# Include the follower's schematic only where the simulated netlist lacks it
-proc follower_include {lines root} {
-    foreach line $lines {
-        if {[regexp {^\.subckt\s+emitter_follower\s} $line]} {
-            puts "the simulated netlist holds emitter_follower"
-            return ""
+# The schematic parts that the simulated netlist lacks: each drawn block's schematic where
+# the netlist holds no extraction of it, then the hard macro's own subcircuit, which
+# circuits/miyor.sp instantiates, without the includes of the blocks' files
+proc schematic_include {lines root} {
+    set text ""
+    foreach {cell file} {miyor_macro miyor_macro.sp miyor_core miyor_core.sp emitter_follower emitter_follower.sp} {
+        set held 0
+        foreach line $lines {
+            if {[regexp "^\\.subckt\\s+$cell\\s" $line]} {
+                set held 1
+                break
+            }
+        }
+        if {$held} {
+            puts "the simulated netlist holds $cell"
+            if {$cell eq "miyor_macro"} {
+                return ""
+            }
+            continue
+        }
+        if {$cell eq "miyor_macro"} {
+            puts "the simulated netlist lacks miyor_macro, so its subcircuit is included"
+            set kept {}
+            foreach line [split [read_text [file join $root circuits $file]] "\n"] {
+                if {![regexp -nocase {^\s*\.include\s} $line]} {
+                    lappend kept $line
+                }
+            }
+            append text "[join $kept "\n"]\n"
+        } else {
+            puts "the simulated netlist lacks $cell, so its schematic is included"
+            append text ".include [file join $root circuits $file]\n"
         }
     }
-    puts "the simulated netlist lacks emitter_follower, so its schematic is included"
-    return ".include [file join $root circuits emitter_follower.sp]\n"
+    return $text
 }
 
 # Run one deck and refuse a log with any error in it

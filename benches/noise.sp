@@ -2,6 +2,7 @@ MIYOR noise figure
 .include ibias_source.sp
 .include supply.sp
 .include ../circuits/coil.sp
+.include ../circuits/miyor_macro.sp
 .include ../circuits/miyor.sp
 vdd vdd 0 {vdd}
 xsup vdd vcc supply

@@ -2,6 +2,7 @@ MIYOR input 1 dB compression
 .include ibias_source.sp
 .include supply.sp
 .include ../circuits/coil.sp
+.include ../circuits/miyor_macro.sp
 .include ../circuits/miyor.sp
 
 .param pin_dbm=-40

@@ -2,8 +2,7 @@ MIYOR S-parameters
 .include ibias_source.sp
 .include supply.sp
 .include ../circuits/coil.sp
-.include ../circuits/miyor_core.sp
-.include ../circuits/emitter_follower.sp
+.include ../circuits/miyor_macro.sp
 .include ../circuits/miyor.sp
 vdd vdd 0 {vdd}
 xsup vdd vcc supply

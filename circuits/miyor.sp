@@ -1,4 +1,4 @@
-* MIYOR macro
+* MIYOR with its coils: the hard macro, the match and the coils round it
 .subckt miyor rfin rfout ibias en vcc gnd
 * match: DC block and Lg, tuned on the core
 * 5.4 pF: -j12 ohm in band, and 19 ns against the 3.5 k feed
@@ -6,7 +6,7 @@ xcdc rfin m1 cap_cmim w=60u l=60u
 * cancels the input reactance of the extracted core, set for the least worst-corner S11
 xlg m1 rfb coil l=5.3n
 
-xcore rfb emit tank lld vcci sinkb ibias en vcc gnd miyor_core
+xmacro rfb emit lld vcci rfout ibias en vcc gnd miyor_macro
 * wT Le plus rb puts Re(Zin) near 50 ohm
 * 0.37 nH rather than 0.35 nH holds the top of the band under 16 dB in the
 * mismatch run, at 0.15 dB of the floor at slow_hot.
@@ -15,5 +15,4 @@ xle emit gnd coil l=0.37n
 * Large against the tank cmim, so the loaded Q stays near 2 and a cmim or hbt
 * corner detunes the band edges little.
 xll lld vcci coil l=1.2n
-xef tank rfout vcci sinkb gnd emitter_follower
 .ends miyor

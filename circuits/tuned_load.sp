@@ -10,8 +10,10 @@ xct tank vcci cap_cmim w=44.6u l=44.6u
 * temperature move of rsil leaves the gain near its maximum.
 xrpar tank vcci gnd rsil w=2u l=31.7u
 * long, so its contacts, which follow temperature but not the process corner,
-* stay a small share of it
-xrser tank lld gnd rsil w=18u l=8.25u
+* stay a small share of it; 6.8 um rather than 8.25 um, because the drawn loop
+* through Lload adds about 0.6 ohm of wiring in series with it, which only the
+* macro's extraction with wire resistance sees (0.6 dB of S21 at slow_hot)
+xrser tank lld gnd rsil w=18u l=6.8u
 
 * rail decoupling beside the tank return, damped by the rail switch
 xcd1 vcci gnd cap_cmim w=70u l=70u

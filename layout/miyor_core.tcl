@@ -482,12 +482,17 @@ rect metal7 160 113 374 133
 rect metal7 362 113 374 246
 
 # Tuned load: tank cmim, split spoiler
+# Lload closes the tank's loop from lld to vcci, and extraction is capacitance only, so
+# both coil pins sit on the top edge right over the cmim and the series spoiler, and the
+# loop's wiring is wide and its via arrays large; the script prints its estimate below.
 device cap_cmim xct 120 200 w 44.6 l 44.6 lmax 75 wmax 75
 rect metal6 73.5 184 100 188.7
 strap_current "tank bus to the cmim" metal6 4.7 $stage_ma
+# The cmim's bottom plate rises to a TopMetal2 riser that runs on to the vcci pin
 rect metal5 142.9 177.1 160 222.9
-stack 151 180 157 188 5 7
-rect metal7 150.5 179.5 157.5 246
+stack 145 178 159.5 201.5 5 7
+# 19 um wide, and 5.5 um from the parallel spoiler's riser (the TopMetal2 wide-line space)
+rect metal7 144.5 177.5 163.5 $top
 resistor rsil xrpar 170 195 2 31.7
 rect metal1 169.02 210.87 171.2 213.2
 stack 169.02 210.9 171.2 213.1 1 6
@@ -504,24 +509,103 @@ foreach level {1 2 3 4 5 6} {
 
 # Series spoiler: both heads are stacked over their whole width, because its 0.8 um
 # metal1 pads can't carry the cascode current along the head
-lassign [resistor rsil xrser 195 200 18 8.25] series_top series_bottom
+lassign [resistor rsil xrser 195 200 18 6.8] series_top series_bottom
 set series_x1 186.12
 set series_x2 203.88
-stack $series_x1 [expr {$series_top + 0.1}] $series_x2 206.4 1 6
+# The tank head's stack rises 20 um over the free space above the rail, so that its
+# cuts are many at every level; TopVia1 stays under the rail
+set head_top 225.0
+set head_tv1_top 213.4
+stack $series_x1 [expr {$series_top + 0.1}] $series_x2 $head_top 1 5
+set head_tv1_bottom 204.3
+rect via5 $series_x1 $head_tv1_bottom $series_x2 $head_tv1_top
 rect metal6 185.62 203.85 204.38 214
 rect metal6 140 209 $right 214
+# The tank rail is 10 um tall between the cmim and the series spoiler
+rect metal6 142 204 186 214
 set lld_bottom 191.0
-stack $series_x1 [expr {$lld_bottom + 0.1}] $series_x2 [expr {$series_bottom - 0.1}] 1 3
-rect metal3 $series_x2 $lld_bottom $right $series_bottom
-foreach level {1 2 3 4 5} {
-    via_current "series spoiler, tank head" via$level [cuts via$level $series_x1 [expr {$series_top + 0.1}] $series_x2 206.4] $stage_ma
+# The lld head's stack reaches Metal5 and runs 5 um below the pad
+set lld_low 186.1
+stack $series_x1 $lld_low $series_x2 [expr {$series_bottom - 0.1}] 1 5
+foreach level {1 2 3 4} {
+    via_current "series spoiler, tank head" via$level [cuts via$level $series_x1 [expr {$series_top + 0.1}] $series_x2 $head_top] $stage_ma
 }
-strap_current "tank rail to the series spoiler" metal6 5.0 $stage_ma
-foreach level {1 2} {
-    via_current "series spoiler, lld head" via$level [cuts via$level $series_x1 [expr {$lld_bottom + 0.1}] \
+via_current "series spoiler, tank head" via5 [cuts via5 $series_x1 $head_tv1_bottom $series_x2 $head_tv1_top] $stage_ma
+strap_current "tank rail to the series spoiler" metal6 10.0 $stage_ma
+foreach level {1 2 3 4} {
+    via_current "series spoiler, lld head" via$level [cuts via$level $series_x1 $lld_low \
         $series_x2 [expr {$series_bottom - 0.1}]] $stage_ma
 }
-strap_current "lld strap and port" metal3 [expr {$series_bottom - $lld_bottom}] $stage_ma
+
+# lld: a Metal3 to Metal5 plate from the lld head's stack to the right of the spoiler,
+# then up, clear of the Metal3 line under the vcci rail; TopVia1 takes it to a TopMetal1
+# strap, over the tank rail's space, up to the lld pin on the top edge
+set lld_x1 206.0
+set lld_x2 220.0
+set lld_tm1_x2 226.0
+set plate_top 236.0
+set lld_tm1_bottom 215.7
+foreach layer {metal3 metal4 metal5} {
+    rect $layer [expr {$series_x1 - 0.1}] [expr {$lld_low - 0.1}] $lld_x2 [expr {$series_bottom - 0.1}]
+    rect $layer $lld_x1 [expr {$lld_low - 0.1}] $lld_x2 $plate_top
+}
+foreach level {3 4} {
+    rect via$level [expr {$lld_x1 + 0.3}] $lld_low [expr {$lld_x2 - 0.3}] [expr {$plate_top - 0.3}]
+}
+rect via5 [expr {$lld_x1 + 0.5}] [expr {$lld_tm1_bottom + 0.5}] [expr {$lld_x2 - 0.5}] [expr {$plate_top - 0.5}]
+rect metal6 $lld_x1 $lld_tm1_bottom $lld_tm1_x2 $top
+stacked_current "lld head to the plate" {metal3 metal4 metal5} [expr {$series_bottom - $lld_low}] $stage_ma
+stacked_current "lld plate" {metal3 metal4 metal5} [expr {$lld_x2 - $lld_x1}] $stage_ma
+foreach level {3 4} {
+    via_current "lld plate" via$level [cuts via$level [expr {$lld_x1 + 0.3}] $lld_low \
+        [expr {$lld_x2 - 0.3}] [expr {$plate_top - 0.3}]] $stage_ma
+}
+via_current "lld plate to TopMetal1" via5 [cuts via5 [expr {$lld_x1 + 0.5}] [expr {$lld_tm1_bottom + 0.5}] \
+    [expr {$lld_x2 - 0.5}] [expr {$plate_top - 0.5}]] $stage_ma
+strap_current "lld strap and pin" metal6 [expr {$lld_tm1_x2 - $lld_x1}] $stage_ma
+foreach level {5 6} {
+    via_current "cmim bottom plate to the vcci riser" via$level [cuts via$level 145 178 159.5 201.5] $stage_ma
+}
+strap_current "vcci riser and pin" metal7 19.0 $stage_ma
+
+# Estimate of the tank loop's wiring, which extraction leaves out: the cmim's top plate
+# along the tank rail to the series spoiler, its two heads, the lld strap, then from the
+# vcci pin down the riser to the cmim's bottom plate. Sheet and cut resistances are the
+# kit's LEF figures (see the sink's path in the follower's script).
+array set lef_sheet {metal1 0.135 metal3 0.103 metal6 0.021 metal7 0.0145}
+array set lef_cut {via1 20.0 via2 20.0 via3 20.0 via4 20.0 via5 4.0 via6 2.2}
+set parts {}
+lappend parts "tank rail" [expr {$lef_sheet(metal6) * (186 - 142.0) / 10.0}]
+set r 0.0
+foreach level {1 2 3 4} {
+    set r [expr {$r + $lef_cut(via$level) / [cuts via$level $series_x1 [expr {$series_top + 0.1}] $series_x2 $head_top]}]
+}
+set r [expr {$r + $lef_cut(via5) / [cuts via5 $series_x1 $head_tv1_bottom $series_x2 $head_tv1_top]}]
+lappend parts "tank head" $r
+set r 0.0
+foreach level {1 2 3 4} {
+    set r [expr {$r + $lef_cut(via$level) / [cuts via$level $series_x1 $lld_low $series_x2 [expr {$series_bottom - 0.1}]]}]
+}
+lappend parts "lld head" $r
+# Three metals in parallel: along the plate from the head's centre, then up it
+set plate_sheet [expr {$lef_sheet(metal3) / 3.0}]
+set r [expr {$plate_sheet * (0.5 * ($lld_x1 + $lld_x2) - 0.5 * ($series_x1 + $series_x2)) / ($series_bottom - $lld_low)}]
+set r [expr {$r + $plate_sheet * ($lld_tm1_bottom - $lld_low) / ($lld_x2 - $lld_x1)}]
+set r [expr {$r + $lef_cut(via5) / [cuts via5 [expr {$lld_x1 + 0.5}] [expr {$lld_tm1_bottom + 0.5}] [expr {$lld_x2 - 0.5}] [expr {$plate_top - 0.5}]]}]
+set r [expr {$r + $lef_sheet(metal6) * ($top - $lld_tm1_bottom) / ($lld_tm1_x2 - $lld_x1)}]
+lappend parts "lld strap" $r
+set r [expr {$lef_sheet(metal7) * ($top - 190.0) / 19.0}]
+foreach level {5 6} {
+    set r [expr {$r + $lef_cut(via$level) / [cuts via$level 145 178 159.5 201.5]}]
+}
+lappend parts "vcci riser" $r
+set line "tank loop:"
+set total 0.0
+foreach {name r} $parts {
+    append line [format " %s %.3f ohm," $name $r]
+    set total [expr {$total + $r}]
+}
+puts [format "%s total %.3f ohm in series with Lload" $line $total]
 
 # Rail switch and its nwell tie
 # Every finger strip carries metal2 with via1 along it. The drain strips rise through a
@@ -863,14 +947,14 @@ strap_current "bias supply riser" metal2 1.05 $supply_bias_ma
 
 # vcci rail
 rect metal7 -14.1 240 $right 246
-strap_current "vcci rail and port" metal7 6.0 $supply_ma
+strap_current "vcci rail" metal7 6.0 $supply_ma
 
 # Ports in the schematic's order
 pin rfb metal3 $left 71.0 [expr {$left + 2}] 71.9
 pin emit metal6 48.5 0 68.6 2
 pin tank metal6 [expr {$right - 2}] 209 $right 214
-pin lld metal3 [expr {$right - 2}] $lld_bottom $right $series_bottom
-pin vcci metal7 [expr {$right - 2}] 240 $right 246
+pin lld metal6 $lld_x1 [expr {$top - 2}] $lld_x2 $top
+pin vcci metal7 144.5 [expr {$top - 2}] 163.5 $top
 pin sinkb metal2 $left 103.6 [expr {$left + 2}] 104.4
 pin ibias metal3 $left 148.3 [expr {$left + 2}] 149.4
 pin en metal3 $left 195.2 [expr {$left + 2}] 196.4
