@@ -52,20 +52,19 @@ build/layout/miyor_macro.gds: layout/miyor_macro.tcl layout/drawing.tcl layout/c
 
 build/layout/miyor_macro.lef: build/layout/miyor_macro.gds
 
-# Pictures for the documents: the drawn core, then the curves of a whole sign-off run
+# Pictures for the documents: the drawn macro, then the curves of a whole sign-off run
 SIGNOFF_RUN ?= build/signoff/miyor
 MODEL_CSV ?=
 
-plots: build/layout/miyor_core.gds build/layout/emitter_follower.gds
-	$(PYTHON) scripts/plot_layout.py build/layout/miyor_core.gds doc/layout.png
-	$(PYTHON) scripts/plot_layout.py build/layout/emitter_follower.gds doc/layout_follower.png
+plots: build/layout/miyor_macro.gds
+	$(PYTHON) scripts/plot_layout.py build/layout/miyor_macro.gds doc/layout.png
 	$(PYTHON) scripts/plot_datasheet.py $(if $(MODEL_CSV),--model $(MODEL_CSV) )$(SIGNOFF_RUN)
 
 # Datasheet tables, model sweeps and curves from the last whole sign-off run
 REVISION ?= $(shell git rev-parse --short HEAD)
 datasheet:
 	tclsh scripts/model_sweeps.tcl --run $(SIGNOFF_RUN) --revision $(REVISION)
-	tclsh scripts/datasheet_table.tcl doc $(REVISION) $(SIGNOFF_RUN) build/signoff/miyor_core build/signoff/emitter_follower
+	tclsh scripts/datasheet_table.tcl doc $(REVISION) $(SIGNOFF_RUN) build/signoff/miyor_core build/signoff/emitter_follower build/signoff/miyor_macro
 	$(MAKE) plots MODEL_CSV=build/model_sweeps/compression.csv
 
 # Test command: unit tests, the layout, then every configuration, whole
@@ -84,9 +83,12 @@ signoff:
 noise-params:
 	$(SIGNOFF) sim signoff/miyor.toml noise_params --corner $(CORNER) --samples 0
 
-# Shortest benches at the crossings, outside CI
+# Shortest benches at the crossings, then the macro's S21 with wire resistance there, outside CI
 crossings:
 	tclsh scripts/crossings.tcl benches/crossings.toml $(CROSSINGS)
+	@for corner in $(CROSSINGS); do \
+	    $(SIGNOFF) sim benches/crossings_macro.toml sparam --corner $$corner --samples 0 | grep "^sparam" || exit 1; \
+	done
 
 # Compression and two-tone sweeps of the model at every corner, outside CI
 model-sweeps: build/layout/miyor_core.gds

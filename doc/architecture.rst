@@ -156,7 +156,12 @@ that Magic leaves out of rppd and rhigh.
 - The emitters rise through stacked plates from Metal3 to TopMetal1 over the
   input rows, and TopMetal1 runs down to the emit port at the bottom edge.
 - Tank cmim, both spoilers and the rail switch lie to the right of the
-  cascode rows; the five cb and three vcci cmims stand on one gnd plate of
+  cascode rows. Lload's two pins, lld and vcci, stand on the top edge right
+  over the tank cmim and the series spoiler, so that the loop through the
+  coil is short: lld rises from the spoiler's head on a Metal3 to Metal5
+  plate and a 20 um TopMetal1 strap, and the cmim's bottom plate on a 19 um
+  TopMetal2 riser that is the vcci pin. The script prints the loop's wiring
+  from the drawing (0.56 ohm, which extraction leaves out); the five cb and three vcci cmims stand on one gnd plate of
   Metal5 below them, joined by TopMetal2 straps.
 - A substrate ring surrounds the core, and vertical ties run beside the array,
   the reference column and the enable clamps.
@@ -167,8 +172,8 @@ Port      Edge       Layer
 rfb       left       Metal3
 emit      bottom     TopMetal1
 tank      right      TopMetal1
-lld       right      Metal3
-vcci      right      TopMetal2
+lld       top        TopMetal1
+vcci      top        TopMetal2, and the rail's end on the right
 sinkb     left       Metal2
 ibias     left       Metal3
 en        left       Metal3
@@ -209,10 +214,60 @@ sinkb     left       Metal2
 gnd       bottom     TopMetal2
 ========  =========  =====================================
 
+The hard macro
+~~~~~~~~~~~~~~
+
+``layout/miyor_macro.tcl`` reads both blocks' GDS and places them as
+``miyor_macro`` (``build/layout/miyor_macro.gds``, 739 x 334 um): the core at
+its own origin, the follower 10 um to its right, so that the core's tank pin
+and the end of its vcci rail face the follower's in and vcci pins across the
+gap. It draws only what joins them and the macro's edge:
+
+- tank: TopMetal1 across the gap; vcci: TopMetal2 from the rail's end.
+- sinkb: 4 um of Metal2 from the core's pin on its left edge, up a lane on
+  the left, along the top and down the gap to the follower's pin (917 um,
+  24.6 ohm; the sink's base current flows in it).
+- Ground: the gnd pin is a Metal1 to Metal5 plate on the bottom edge right
+  under the core's gnd pin, where the core's ground (its references'
+  ballasts and the divider) comes down, and where Le returns beside the emit
+  port. The follower's current returns on a band of its own, 29 um of
+  TopMetal1 and TopMetal2 under the core, crosses the emit port on
+  TopMetal2 alone and drops onto the plate inside the pin. So no segment
+  carries both the follower's current and the core's (B2).
+- The coil ports lld, vcci and the vcc port go straight up from the core's
+  pins to the top edge, rfb, ibias and en out to the left edge, rfout to the
+  right and emit down.
+- A substrate ring round the macro, tied to gnd at the pin's plate only.
+
+The script prints the returns (the core's link to the pin, shared by both
+mirrors, 0.081 mV at the core's 2.44 mA against the 0.3 mV budget, which it
+refuses to exceed; the follower's band, 1.64 mV at 8.6 mA, in the sink
+mirror alone; the sinkb strap) and its current-density table, then writes
+the GDS and, with Magic's ``lef write -hide``, the abstract
+``build/layout/miyor_macro.lef``. ``signoff/miyor_macro.toml`` signs off the
+macro alone with its layout and abstract: DRC, LVS, the LEF check, the
+layout-rule rows, and the locked S21 row with the whole macro extracted with
+wire resistance (``parasitics = "rc"``), which the blocks' own
+configurations, extracted with capacitance only, do not see.
+
+========  =========  =====================================
+Port      Edge       Layer
+========  =========  =====================================
+rfb       left       Metal3
+emit      bottom     TopMetal1
+lld       top        TopMetal1
+vcci      top        TopMetal2
+rfout     right      TopMetal1
+ibias     left       Metal3
+en        left       Metal3
+vcc       top        Metal4
+gnd       bottom     Metal5, on a Metal1 to Metal5 plate
+========  =========  =====================================
+
 Current density
 ~~~~~~~~~~~~~~~
 
-Both scripts source ``layout/current_density.tcl``. Each strap and via array
+The three scripts source ``layout/current_density.tcl``. Each strap and via array
 that carries supply, stage, emitter, divider or output current is recorded
 with the dc bench's highest current through it: 14.5 mA of supply, 4.96 mA in
 the input stage and cascode and 1.52 mA in the divider in the core; 8.2 mA in

@@ -6,17 +6,21 @@ is an inductively degenerated npn13G2 cascode with a tuned load and an
 emitter follower that drives the mixer's 50 ohm input. The input array is
 sized by its noise parameters, so that the real part of its optimum source
 impedance sits at 50 ohm and the lossy input match only has to cancel
-reactance. With its match it gives about 15.6 dB of gain and a 1.6 dB noise
-figure at 2.44 GHz and typical conditions, from 27 mW (the sign-off run of the
-performance table below).
+reactance. With its match it gives about 15.6 dB of gain (the whole macro
+extracted with wire resistance) and a 1.6 dB noise figure at 2.44 GHz and
+typical conditions, from 27.6 mW (the sign-off run of the performance table
+below).
 
-You place the macro as two drawn blocks, the core ``miyor_core`` (559 x
-274 um) and the follower ``emitter_follower`` (152 x 250 um), with three coils
-with a Q of 10 at 2.44 GHz (Lg 5.3 nH, Le 0.37 nH and Lload 1.2 nH) and the
-5.4 pF DC block. ``circuits/miyor.sp`` is the whole macro, and every figure
-below is simulated with both blocks extracted from their layouts and the
-coils and the DC block from their schematics. The two blocks are not yet
-placed together as one layout.
+You place MIYOR as one hard macro, ``miyor_macro`` (739 x 334 um, with its
+LEF abstract), and put three coils with a Q of 10 at 2.44 GHz (Lg 5.3 nH, Le
+0.37 nH and Lload 1.2 nH) and the 5.4 pF DC block on its coil ports.
+``circuits/miyor.sp`` is that whole amplifier. The performance table's rows
+are simulated with the macro's two drawn blocks, the core and the follower,
+extracted with capacitance only, and the coils and the DC block from their
+schematics. One row, the macro's S21, is simulated on the whole macro
+extracted with wire resistance as well: it reads 0.5 to 0.8 dB lower than
+the capacitance-only S21 at the same corner (see Gain with the wiring), and
+it is the figure to design the receiver's gain plan with.
 
 Block diagram
 -------------
@@ -46,24 +50,43 @@ feedthrough of the idle circuit (about -64 dB, the model bench's OFF_GAIN).
 Ports
 -----
 
-=======  =========  ==============================  =============================================
-Pin      Direction  Level                           Notes
-=======  =========  ==============================  =============================================
-RFIN     input      AC-coupled, 50 ohm              through the DC block and Lg
-RFOUT    output     AC-coupled, 50 ohm              drives the mixer's 50 ohm input model
-IBIAS    input      200 uA at 27 C, PTAT            pin stays at or below VCC - 0.35 V once settled
-EN       input      1.2 V CMOS (1.08 to 1.32 V)     high turns the macro on; any order with IBIAS
-VCC      supply     2.25 to 2.5 V, 2.4 V typical    at most 1 nH of series inductance at the pin
-GND      ground                                     one ground, tied to the substrate
-=======  =========  ==============================  =============================================
+The macro's ports, each on its edge in the abstract ``build/layout/miyor_macro.lef``
+(``make layout``). Coordinates are the abstract's, whose origin is at
+(147, 48) um from the lower left corner.
 
-Pin currents at the dc bench's most, fast_cold, 2.5 V and 125 C (the
-performance table's run): VCC 14.5 mA (11.0 mA at tt), of which 5.0 mA in
-the input stage and cascode and 8.2 mA in the follower's sink; IBIAS 264 uA;
-GND returns both. RFIN and RFOUT carry no DC, and EN only the leakage of an
-HV NMOS gate. Inside each block every strap and via array on these currents
-is held within the process specification's current densities, and each
-layout script prints its table of them (``doc/architecture.rst``).
+=======  =========  ===========  ==============================  =============================================
+Pin      Direction  Layer, edge  Level                           Notes
+=======  =========  ===========  ==============================  =============================================
+rfb      input      Metal3, W    RF, base of the input array     to Lg; the DC block and Lg sit outside
+emit     inout      TopMetal1,S  RF, emitter of the input array  to Le, whose other end returns at gnd beside it
+lld      inout      TopMetal1,N  tank, through the spoiler       to Lload; carries the stage current, 5.0 mA
+vcci     inout      TopMetal2,N  switched rail                   to Lload's other end; 5.0 mA
+rfout    output     TopMetal1,E  AC-coupled, 50 ohm              drives the mixer's 50 ohm input model
+ibias    input      Metal3, W    200 uA at 27 C, PTAT            pin stays at or below VCC - 0.35 V once settled
+en       input      Metal3, W    1.2 V CMOS (1.08 to 1.32 V)     high turns the macro on; any order with IBIAS
+vcc      supply     Metal4, N    2.25 to 2.5 V, 2.4 V typical    at most 1 nH of series inductance at the pin
+gnd      ground     Metal5, S    one ground                      the whole return; tied to the substrate
+=======  =========  ===========  ==============================  =============================================
+
+Pin currents at the dc bench's most, fast_cold, 2.5 V and 125 C: vcc 14.5 mA
+(11.0 mA at tt), of which 5.0 mA leaves at vcci through Lload and comes back
+at lld for the input stage and cascode, and 8.2 mA feeds the follower's sink;
+ibias 264 uA; gnd returns all of it, about 11 mA through the pin and the
+input stage's 5 mA through Le. rfb, emit and rfout carry no other DC, en
+only the leakage of an HV NMOS gate. Inside each block and in the macro's
+straps every strap and via array on these currents is held within the
+process specification's current densities, and each layout script prints its
+table of them (``doc/architecture.rst``).
+
+Placement. Return Le at the gnd pin, right beside emit: the macro brings
+the core's ground (its references' ballasts) and the follower's ground to
+that pin apart, and the input mirror compares the core's ground with Le's
+return, so a shared impedance there unbalances it (about 0.08 dB of S21 a
+mV). Put Lload between lld and vcci at the top edge, with short leads: the
+loop's own wiring in the macro is about 0.6 ohm, and each further ohm costs
+about 0.6 dB of gain at slow_hot. The abstract obstructs each metal over the
+area that the macro uses on it, apart from the pins, so route nothing over
+the macro.
 
 Operating conditions
 --------------------
@@ -92,14 +115,43 @@ The table holds every row of the specification and of the project, with its
 limit and its figure at each corner. Rows marked stretch are printed and gate
 nothing. "extraction" means both blocks extracted and the coils and DC
 block from their schematics. "model against extraction" is the real-number
-model's gain against the same netlist's S21. The last rows come from each
+model's gain against the same netlist's S21. Further rows come from each
 block's own configuration (``signoff/miyor_core.toml`` and
 ``signoff/emitter_follower.toml``), which lists that block alone extracted
-with the other's schematic; their "drawn layout" rows are the project's own
-measurement of the layout rules. Those configurations also require zero DRC
-errors and an LVS match of each block.
+with the other's schematic, and the last from the macro's
+(``signoff/miyor_macro.toml``), with the whole macro extracted with wire
+resistance. Their "drawn layout" rows are the project's own measurement of
+the layout rules. Those configurations also require zero DRC errors and an
+LVS match of each layout, and the macro's a LEF abstract that holds to its
+layout.
 
 .. include:: datasheet_rows.rst
+
+Gain with the wiring
+--------------------
+
+The capacitance-only extraction leaves out the wiring's resistance, about
+0.6 ohm in the tank's loop through Lload and about 2 ohm between the
+follower's emitters and its output plate by Magic's estimate. The macro's
+own configuration extracts it. In the whole ``make signoff`` at commit
+771c939, ``signoff/miyor.toml`` (capacitance only) and
+``signoff/miyor_macro.toml`` (with wire resistance) give the lowest and
+highest S21 over the band (dB):
+
+=============  ========================  ========================
+Corner         Capacitance only          With wire resistance
+=============  ========================  ========================
+tt             16.09 to 16.13            15.61 to 15.68
+slow_hot       14.12 to 14.47            13.31 to 13.77
+slow_cold      15.06 to 15.37            14.41 to 14.83
+fast_cold      15.77 to 16.13            15.68 to 16.00
+=============  ========================  ========================
+
+The series Q-spoiler was shortened for the drawn loop (``doc/failures.rst``),
+so the tank's loaded Q is set with the wiring included. Plan the receiver's
+gain with the right-hand column; the capacitance-only rows of the table above
+read high by that difference, and their band top passes the 16 dB stretch
+bound.
 
 Curves
 ------
@@ -113,12 +165,12 @@ The curves come from the same sign-off runs as the table, drawn by
 
 .. image:: gain_compression.png
 
-The core (above) and the follower (below), each drawn by its script in
-``layout/`` and plotted from its GDS:
+The hard macro, plotted from the GDS that ``make layout`` writes: the core
+on the left, the follower on the right, the follower's ground band along the
+bottom to the gnd pin beside emit, and the coil ports lld and vcci on the top
+edge over the tank:
 
 .. image:: layout.png
-
-.. image:: layout_follower.png
 
 Turn-on
 -------

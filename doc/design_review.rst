@@ -383,20 +383,25 @@ specification. No limit was eased for any of them.
      - The follower's return runs to the gnd pin on its own strap, and the
        macro script prints resistance times current for every segment two
        mirrors share (budget 0.3 mV).
-     - Not built yet: it comes with the hard macro, listed in
-       ``signoff/pending``. Each block already prints its own emitter
-       path (core 0.085 ohm, follower 1.36 ohm a sink unit) and holds its
-       ballast to it.
+     - ``layout/miyor_macro.tcl`` prints, in ``make layout``, the shared
+       return (the core's link to the gnd pin, 0.033 ohm at the core's
+       2.44 mA: 0.081 mV) and refuses to write the GDS above 0.3 mV; it
+       prints the follower's own band (0.19 ohm at 8.6 mA: 1.64 mV, in the
+       sink mirror alone) and the sinkb strap (24.6 ohm). A scratch run of
+       dc with those two drops as sources (README, Returns) moved in_ratio
+       by +0.2 % and sink_ratio by -3.2 % at tt. ``signoff/miyor_macro.toml``
+       extracts wire resistance, so its s21 row simulates the straps.
    * - B3
      - The project's own rule measurement (LU.b and the wide-metal spacings)
        was configured on the core's GDS alone, so a tie left out of the
        follower's sink array would pass the kit's deck and every spec row.
      - hides rule violations; blocks the faults check
      - The layout_rules bench and its six rows in
-       ``signoff/emitter_follower.toml`` on the follower's GDS and cell
-       (and in the macro's configuration when it is built).
-     - Those rows in ``signoff run signoff/emitter_follower.toml``, and
-       its planted fault follower_strap_crowds_emitter, caught by
+       ``signoff/emitter_follower.toml`` on the follower's GDS and cell,
+       and in ``signoff/miyor_macro.toml`` on the macro's GDS and cell.
+     - Those rows in ``signoff run signoff/emitter_follower.toml`` and
+       ``signoff run signoff/miyor_macro.toml``, and the follower's
+       planted fault follower_strap_crowds_emitter, caught by
        mn_wide_space.
    * - B4
      - A veb row at 1.0 V, the least BVEBO at room temperature, passes a

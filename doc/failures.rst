@@ -537,3 +537,52 @@ input unit), where Sparse converges, and the dc deck failed the same way at
 125 C with the planted fault abrupt_rail_switch. Fix: KLU stays only in the
 function bench, whose transient starts from VCC at zero, so it needs no
 biased operating point. The other decks keep Sparse.
+
+Tank loop wiring unseen by the capacitance-only extraction
+----------------------------------------------------------
+
+Placing the two blocks together meant bringing Lload's two ends out of the
+core. The core then carried lld on a 218 um strap of 4.75 um Metal3 from the
+series spoiler to its right edge, and Lload's vcci end came back along the
+TopMetal2 rail, so about 5.7 ohm of wiring sat in series with Lload, against
+the spoiler's own 3.7 ohm. Extraction is capacitance only, so no row saw it.
+Extracted with wire resistance (``parasitics = "rc"``, a scratch
+configuration), the core gave 13.09 dB of S21 at tt against 15.60 dB with
+capacitance only; with lld's wiring set to 1 mohm in that netlist it gave
+15.63 dB. Cause: the coil pins were placed for the follower's abutment, not
+for the tank's loop. Fix: both coil pins moved to the core's top edge over
+the tank cmim and the spoiler, lld on a Metal3 to Metal5 plate and a 20 um
+TopMetal1 strap, the cmim's bottom plate on a 19 um TopMetal2 riser that is
+the vcci pin, and the spoiler's tank head stacked over 20 um; the core script
+prints the loop's estimate (0.56 ohm). The core alone then gave 15.89 dB at
+tt and 13.53 dB at slow_hot with wire resistance.
+
+S21 at slow_hot with the whole macro extracted with wire resistance
+-------------------------------------------------------------------
+
+The first whole-macro run of ``signoff/miyor_macro.toml``, which extracts
+wire resistance, read 12.69 dB at slow_hot against the 13 dB row (15.10 dB at
+tt), where the capacitance-only configuration of the same drawing read
+13.52 dB. Setting groups of the extracted resistors to 1 mohm at slow_hot
+showed where it went: the follower's own wiring 0.43 dB (Magic puts 1.9 ohm
+between the follower units' emitters and the fe plate), the tank loop 0.40
+dB, the ground and sinkb straps nothing measurable. A via farm beside the
+follower's emitters moved Magic's 1.9 ohm only to 1.87 ohm and was taken out
+again. Cause: about 0.6 ohm of drawn loop wiring adds to the series spoiler,
+which sets the tank's loaded Q. Fix: the series spoiler is 6.8 um long
+rather than 8.25 um (about 0.6 ohm less), found by editing the extracted
+netlist and the schematic together: 6.0 um gave 13.67 dB at slow_hot and a
+band top of 16.17 dB at fast_cold, 6.8 um 13.30 and 16.00 dB. The
+capacitance-only configurations, which do not see the loop's wiring, now
+read the band's top about 0.4 dB higher than the macro's extraction does.
+
+Ground plate and TopVia2 seam
+-----------------------------
+
+The macro's first DRC found its gnd plate 65 um wide on Metal1 to Metal5,
+over the 30 um that they allow without slits (Slt.c), and the band's
+TopVia2 array running into the follower's own TopVia2 in its ground bus
+(TV2.b), since the two arrays lie in different cells. Fix: the plate is 29
+um wide, and the band's cuts stop 1.5 um short of the follower's bus. After
+the spoiler was shortened, its tank head's TopVia1 started below the
+TopMetal1 rail (TV1.d); it now starts at a fixed height under the rail.

@@ -25,6 +25,9 @@ proc source_of {config row} {
     if {$row eq "model_s21"} {
         return "model against extraction"
     }
+    if {$config eq "miyor_macro"} {
+        return [expr {$row eq "s21" ? "whole macro extracted with wire resistance" : "drawn layout, whole macro"}]
+    }
     set blocks {miyor_core core emitter_follower follower}
     if {[dict exists $blocks $config]} {
         set block [dict get $blocks $config]

@@ -1,4 +1,4 @@
-"""Plot the drawn MIYOR core"""
+"""Plot a drawn MIYOR layout"""
 
 import os
 import sys

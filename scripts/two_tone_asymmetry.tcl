@@ -13,13 +13,13 @@ set work [file join $root build two_tone_asymmetry $view]
 # Name the probed nets of each view
 set nets [dict create \
     input xdut.m1 base xdut.rfb emitter xdut.emit rail xdut.vcci tank xdut.tank \
-    collector xdut.xcore.casc]
+    collector xdut.xmacro.xcore.casc]
 if {$view eq "schematic"} {
-    dict set nets midpoint xdut.xcore.xbias.fmid
-    dict set nets line xdut.xcore.xbias.bline
+    dict set nets midpoint xdut.xmacro.xcore.xbias.fmid
+    dict set nets line xdut.xmacro.xcore.xbias.bline
 } else {
-    dict set nets midpoint xdut.xcore.xbias_fmid
-    dict set nets line xdut.xcore.xbias_bline
+    dict set nets midpoint xdut.xmacro.xcore.xbias_fmid
+    dict set nets line xdut.xmacro.xcore.xbias_bline
 }
 
 # Build the diagnostic elements

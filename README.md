@@ -8,22 +8,33 @@ sits at 50 ohm and the lossy input match only cancels reactance. It holds a
 noise figure of 4.0 dB or better from -40 to 125 C and from 2.25 to 2.5 V.
 
 ```
-            match (schematic)             drawn core (miyor_core)                              drawn follower (emitter_follower)
-RFIN --||-- Lg --+-- rfb --- input_stage --- cascode ---+--- tank --------------- emitter_follower --||-- RFOUT
-      Cdc  coil  |           14 x Nx=10      7 x Nx=10  |    tuned_load: cmim,       4 x Nx=10, sink 24 x Nx=10
-                 |              |   Le coil  rsil div.  |    rsil across, rsil + Lload coil
-              bias: reference 8 x Nx=1, helper, ballast, split rhigh feeds, enable
-                    ^ IBIAS  ^ EN            VCC -- HV PMOS rail switch -- vcci, 22 pF decoupling
+                      hard macro miyor_macro (drawn, 739 x 334 um)
+          +---------------------------------------------------------------------------------+
+RFIN -||- Lg -- rfb --+ input_stage -- cascode --+-- tank ----------- emitter_follower        +-- RFOUT
+     Cdc  coil        | 14 x Nx=10     7 x Nx=10 |   tuned_load        4 x Nx=10               |
+                      |     |                    |   cmim, rsil        sink 24 x Nx=10         |
+               emit --+     |                    +-- lld --+                                   |
+                Le coil     bias: reference, helper,       Lload coil                          |
+                 |          ballast, rhigh feeds,    vcci -+-- HV PMOS rail switch -- VCC      |
+                gnd         enable, soft start                                                 |
+          +--- IBIAS, EN, VCC, GND -----------------------------------------------------------+
 ```
 
 The circuits are hand-written SPICE under `circuits/`, one block a file. Two
 blocks are drawn in Magic, each by a short script: the core (bias, input
 stage, cascode and tuned load) by `layout/miyor_core.tcl` and the emitter
-follower by `layout/emitter_follower.tcl`. Every row is simulated with both
-extracted; only the coils (a Q = 10 lumped model), the DC block and the match
-stay schematic. Each script prints a table of the current in every strap and
-via array that carries supply, stage, emitter or output current against the
-process specification's limit, and writes no GDS while one is over.
+follower by `layout/emitter_follower.tcl`. `layout/miyor_macro.tcl` places
+both as one hard macro, `miyor_macro` (`circuits/miyor_macro.sp`), draws the
+straps between them, the outer ring and the ports at its edge, and writes its
+LEF abstract with Magic's `lef write`. The coils (a Q = 10 lumped model), the
+DC block and the match stay outside it, on the coil ports rfb (Lg), emit
+(Le), lld and vcci (Lload); `circuits/miyor.sp` puts them round the macro.
+Every row of `signoff/miyor.toml` is simulated with both blocks extracted
+(capacitance only); `signoff/miyor_macro.toml` extracts the whole macro with
+wire resistance as well. Each script prints a table of the current in every
+strap and via array that carries supply, stage, emitter or output current
+against the process specification's limit, and writes no GDS while one is
+over.
 `doc/datasheet.rst` is the user guide: ports, operating conditions, every
 row at every corner, the main curves, the real-number model's parameters and
 how the design departs from the discrete method. `doc/architecture.rst`
@@ -34,40 +45,46 @@ in the plan and what covers each, `doc/crossings.rst` the crossings, and
 
 ## Results
 
-Every column comes from one whole `make signoff` at commit 7e3082e, in
-which all three configurations ended in SIGNOFF PASS: `signoff/miyor.toml`
-with both blocks extracted (core and follower, capacitance only), and each
-block's own configuration with that block extracted. It covers the four
+Every column comes from one whole `make signoff` at commit 771c939, in which
+all four configurations ended in SIGNOFF PASS: `signoff/miyor.toml` with both
+blocks extracted (core and follower, capacitance only), each block's own
+configuration with that block extracted, and `signoff/miyor_macro.toml`, the
+placed hard macro extracted whole with wire resistance. It covers the four
 corners of the locked limits (tt at 2.4 V and 27 C; slow_hot, ss at 2.25 V
 and 125 C; slow_cold, ss at 2.25 V and -40 C; fast_cold, ff at 2.5 V and
 -40 C), the project's fifth corner slow_cold_bcs (ss at 2.25 V and -40 C
-with wcs npn13G2 and bcs resistors and capacitors), the dc rows at 2.5 V and
--40, 27 and 125 C at each corner, and 16 mismatch samples where a row asks
-(at tt, and at slow_hot for the own row s21_mismatch_slow_hot). The model
-row compares the real-number model with the same netlists. `doc/datasheet.rst`
-has every row at every corner.
+with wcs npn13G2 and bcs resistors and capacitors) in the first three
+configurations, the dc rows at 2.5 V and -40, 27 and 125 C at each corner,
+and 16 mismatch samples where a row asks (at tt, and at slow_hot for the own
+row s21_mismatch_slow_hot). The model row compares the real-number model
+with the same netlists. `doc/datasheet.rst` has every row at every corner.
+
+The capacitance-only S21 rows read 0.5 to 0.8 dB above the macro's S21 with
+wire resistance at the same corner (datasheet, Gain with the wiring), which
+is the gain to plan with.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| Noise figure, 2.44 GHz, match included | at most 4.0 dB | 1.61 dB | 2.54 dB (slow_hot) |
-| Noise figure at tt (stretch) | at most 3.0 dB | 1.61 dB | |
-| S21, 2.40 to 2.48 GHz | at least 13 dB | 15.60 dB | 13.52 dB (slow_hot) |
-| S21, mismatch run at tt | at least 13 dB | | 15.36 dB |
-| S21, mismatch run at slow_hot (own row) | at least 13 dB | | 13.37 dB |
-| Top of the band (stretch) | at most 16 dB | | 15.79 dB (fast_cold) |
-| Top of the band, mismatch run (stretch) | at most 16 dB | | 15.83 dB |
-| S21 spread (goal) | at most 3 dB | | 2.31 dB |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -21.69 dB | -15.90 dB (fast_cold) |
-| Rollett K, 0.1 to 20 GHz | above 1 | | 45 (slow_cold_bcs) |
+| S21 of the hard macro, extracted whole with wire resistance (`miyor_macro.toml`) | at least 13 dB | 15.61 dB | 13.31 dB (slow_hot) |
+| Noise figure, 2.44 GHz, match included | at most 4.0 dB | 1.58 dB | 2.47 dB (slow_hot) |
+| Noise figure at tt (stretch) | at most 3.0 dB | 1.58 dB | |
+| S21, 2.40 to 2.48 GHz, capacitance only | at least 13 dB | 16.09 dB | 14.12 dB (slow_hot) |
+| S21, mismatch run at tt | at least 13 dB | | 15.88 dB |
+| S21, mismatch run at slow_hot (own row) | at least 13 dB | | 14.02 dB |
+| Top of the band, capacitance only (stretch, missed, `signoff/pending`) | at most 16 dB | 16.13 dB | 16.13 dB (tt) |
+| Top of the band, mismatch run (stretch, missed, `signoff/pending`) | at most 16 dB | | 16.31 dB |
+| S21 spread (goal) | at most 3 dB | | 2.19 dB |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -21.67 dB | -15.89 dB (fast_cold) |
+| Rollett K, 0.1 to 20 GHz | above 1 | | 47 (slow_cold_bcs) |
 | Rollett delta, 0.1 to 20 GHz | below 1 | | 0.958 (fast_cold) |
 | Bias loop phase margin | at least 45 deg | | 64.7 deg (fast_cold) |
-| Input P1dB | at least -22 dBm | | -20.27 dBm (slow_cold) |
-| IIP3 (stretch, tt) | at least -10 dBm | -8.58 dBm | |
+| Input P1dB | at least -22 dBm | | -20.58 dBm (slow_cold) |
+| IIP3 (stretch, tt) | at least -10 dBm | -8.68 dBm | |
 | Supply power (tt) | at most 36 mW | 27.6 mW | |
 | Highest Vce, 2.5 V, EN high | at most 1.5 V | | 1.29 V (slow_cold_bcs, -40 C) |
-| Whole macro, power-up and enable (tt) | at least 13 dB | 15.63 dB | |
-| Whole macro, power-up and enable, every corner | at least 13 dB | | 13.62 dB (slow_hot) |
-| Model against S21 at 2.44 GHz | at most 0.5 dB | | 0.099 dB (slow_hot) |
+| Whole macro, power-up and enable (tt) | at least 13 dB | 16.12 dB | |
+| Whole macro, power-up and enable, every corner | at least 13 dB | | 14.22 dB (slow_hot) |
+| Model against S21 at 2.44 GHz | at most 0.5 dB | | 0.114 dB (slow_hot) |
 | Highest Vce with EN low, 2.5 V (own row) | at most 1.5 V | | 0.60 V (slow_hot, -40 C) |
 | VCC less the IBIAS pin voltage (own row) | at least 0.35 V | | 0.54 V (slow_cold) |
 | Highest reverse emitter-base voltage over EN and VCC transitions, 2.5 V (own row) | at most 0.8 V | | 0.44 V (fast_cold, -40 C) |
@@ -76,11 +93,12 @@ has every row at every corner.
 | Highest Vce of an npn13G2 carrying a tenth of its current, dc transient, 2.5 V (own row vce_conducting) | at most 1.5 V | | 1.498 V (fast_cold, 125 C) |
 | Gain 1 us after enable against its final value (own row enable_settle) | at most 0.5 dB | | 0.17 dB (slow_cold) |
 | Resistor current against the kit's limit (own row) | at most 1 | | 0.74 (fast_cold) |
-| S21 with the core alone extracted (`miyor_core.toml`) | at least 13 dB | | met, SIGNOFF PASS |
-| S21 with the follower alone extracted (`emitter_follower.toml`) | at least 13 dB | | met, SIGNOFF PASS |
-| DRC errors, core and follower | none | 0 and 0 | |
-| LVS | match | both match | |
-| Own layout rule rows (LU.b, wide spacings), core and follower | 0 each | 0 | |
+| S21 with the core alone extracted (`miyor_core.toml`) | at least 13 dB | 16.11 dB | 14.19 dB (slow_hot) |
+| S21 with the follower alone extracted (`emitter_follower.toml`) | at least 13 dB | 16.22 dB | 14.28 dB (slow_cold_bcs) |
+| DRC errors, core, follower and macro | none | 0, 0 and 0 | |
+| LVS | match | all three match | |
+| LEF check of the macro's abstract | pass | pass | |
+| Own layout rule rows (LU.b, wide spacings), core, follower and macro | 0 each | 0 | |
 
 vce_conducting holds with 2 mV of margin: the highest figure is the soft
 start's ramp-copy device (xbias_xqrg) at 14.1 us in the fast_cold run at
@@ -90,11 +108,14 @@ edge. The row is met at every corner and temperature; the design target of
 
 | Layout | Size | Area |
 |---|---|---|
+| `miyor_macro`, the hard macro | 739 x 334 um | 246,890 um2 |
 | `miyor_core` | 559 x 274 um | 153,199 um2 |
 | `emitter_follower` | 152 x 250 um | 38,020 um2 |
 
-The areas are signoff's figures of the two configurations' LVS. The two
-blocks are not yet placed together as one layout; their sum is 191,220 um2.
+The areas are signoff's figures of each configuration's LVS. The macro's
+outline holds the two blocks, the 10 um gap between them, the lanes of the
+sinkb strap on its left and top, the follower's ground band under the core,
+and the outer ring.
 
 At the crossing fast_cold_wcs, outside CI, the top of the band read 16.53 dB
 in the last `make crossings` (core extracted, follower schematic, commit
@@ -102,9 +123,7 @@ eadbb4b), which was not rerun with the follower drawn; `doc/crossings.rst` recor
 bound is out of reach with margin on the 13 dB floor, and `signoff/pending`
 lists it.
 
-![Drawn core](doc/layout.png)
-
-![Drawn follower](doc/layout_follower.png)
+![The drawn hard macro: the core on the left, the follower on the right, the follower's ground band below](doc/layout.png)
 
 The match was set again on the extracted core with `signoff sim` of sparam at
 every corner. Lg was swept from 4.8 to 5.4 nH: it moves S21 by under 0.1 dB,
@@ -114,6 +133,31 @@ would add 0.2 dB of S21 at the slow corners, but at the cost of 1.5 dB of S11,
 the fast corner's top of the band and the ballast's match to Le, so Le stayed
 at 0.35 nH, and was later raised to 0.37 nH for the top of the band. The tank cmim and the DC block keep their schematic values, since
 S21 holds at least 0.8 dB of margin at every corner with them.
+
+### Returns
+
+Extraction is capacitance only in `signoff/miyor.toml`, and both mirrors
+balance on a few mV, so `layout/miyor_macro.tcl` brings the core's ground and
+the follower's ground to the gnd pin apart and prints their drops in `make
+layout`: the core's link to the pin, which both mirrors share, 0.033 ohm at
+the core's 2.44 mA (0.081 mV, against the 0.3 mV budget), and the follower's
+own band, 0.19 ohm at 8.6 mA (1.64 mV, in the sink mirror alone). A scratch
+run of the dc bench at commit 771c939 with the two drops added as sources
+(the blocks' ground ports renamed in the extracted netlists, since ngspice
+reads a node named gnd as ground even inside a subcircuit) gave:
+
+| dc figure | tt, no drops | tt, drops | fast_cold 125 C 2.5 V, no drops | fast_cold 125 C 2.5 V, drops |
+|---|---|---|---|---|
+| in_ratio | 1.0180 | 1.0199 | 1.0748 | 1.0773 |
+| sink_ratio | 1.0269 | 0.9938 | 1.0329 | 1.0054 |
+| sink current | 6.12 mA | 5.93 mA | 8.19 mA | 7.97 mA |
+
+The runs without drops equal the sign-off's figures. The input mirror moves
+by 0.2 %, and the sink by -3 %, which lowers the follower's current and
+power by as much. The macro's own configuration extracts wire resistance,
+so its S21 row includes these drops; with every extracted ground resistor set
+to 1 mohm in that netlist, S21 at slow_hot moved by 0.015 dB (a scratch run
+before the series spoiler was shortened).
 
 ### Noise parameters
 
@@ -152,14 +196,16 @@ tt --samples 0`, one ngspice thread each:
 | model (commit 4d578be) | 24 s | 48 s |
 
 The table's bench times are from before the follower was drawn. In the
-whole `make signoff` at commit 7e3082e (8 cores, every configuration in
-parallel runs) the function bench took 175 to 200 s a corner with both
-blocks extracted, and `make signoff` took 1425 s of wall time for all three
-configurations, of which the spec group of `signoff/miyor.toml` took 725 s
-and its faults 665 s.
+whole `make signoff` at commit 771c939 (8 cores, the runs of each
+configuration in parallel) the function bench took 175 to 200 s a corner
+with both blocks extracted, and `make signoff` took 1649 s of wall time for
+all four configurations: the spec group of `signoff/miyor.toml` 794 s and its
+faults 665 s, and in `signoff/miyor_macro.toml` the extraction with wire
+resistance 88 s and the S21 row at four corners 144 s.
 
-`.ci/run` on a fresh clone with an empty HOME took 514 s at commit c0089ec
-on 8 cores, of which `make test` took 504 s (pytest 34 s).
+`.ci/run` on a fresh clone with an empty HOME took 1651 s at commit a2881e1
+on 8 cores, of which `make test` took 1641 s, with other simulations sharing
+the cores; the architecture's CI budget is 30 minutes.
 
 ## Use
 
@@ -175,10 +221,10 @@ Python that has pytest first on your PATH, as `.ci/run` does with its venv.
 | Command | What it does |
 |---|---|
 | `make` | Characterises every bench at tt and prints the table of figures. |
-| `make test` | The test command: runs the unit tests, draws both blocks, then runs `signoff run` whole on every configuration in `signoff/`. |
+| `make test` | The test command: runs the unit tests, draws both blocks and the macro, then runs `signoff run` whole on every configuration in `signoff/`. |
 | `make noise-params` | Runs the sizing bench and the fit at tt (`CORNER=...` for another). |
-| `make layout` | Draws the core and the follower in Magic and writes `build/layout/miyor_core.gds` and `build/layout/emitter_follower.gds`; each script's current-density table is in its log there. |
-| `make plots` | Redraws `doc/layout.png` and `doc/layout_follower.png` from the GDS and the datasheet's curves from a whole sign-off run (`SIGNOFF_RUN=build/signoff/miyor`; `MODEL_CSV=build/model_sweeps/compression.csv` adds the model's gain). |
+| `make layout` | Draws the core and the follower in Magic, then places them as the hard macro, and writes `build/layout/miyor_core.gds`, `build/layout/emitter_follower.gds`, `build/layout/miyor_macro.gds` and the abstract `build/layout/miyor_macro.lef`; each script's current-density table, and the macro's returns, are in its log there. |
+| `make plots` | Redraws `doc/layout.png` from the macro's GDS and the datasheet's curves from a whole sign-off run (`SIGNOFF_RUN=build/signoff/miyor`; `MODEL_CSV=build/model_sweeps/compression.csv` adds the model's gain). |
 | `make datasheet` | After a whole `make signoff`, rewrites the datasheet's generated tables (`doc/datasheet_rows.rst`, `doc/datasheet_model.rst`, `doc/model_sweeps.rst`) and curves from that run. |
 | `make model-sweeps` | Runs the model bench at every corner, then sweeps the model's gain against input power and its two-tone intermodulation in Icarus (`MODEL_SWEEPS="--run build/signoff/miyor"` takes the parameters from a whole sign-off run), and writes `doc/model_sweeps.rst`. |
 | `make two-tone-asymmetry` | Reruns the iip3 bench at tt with one impedance changed at a time, to show the cause of the unequal third-order products (datasheet). |
