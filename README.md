@@ -131,8 +131,12 @@ and 5.3 nH gives the least worst-corner S11 (-15.7 dB at fast_cold and
 slow_hot, against -14.3 dB at the schematic's 5.1 nH). A smaller Le (0.32 nH)
 would add 0.2 dB of S21 at the slow corners, but at the cost of 1.5 dB of S11,
 the fast corner's top of the band and the ballast's match to Le, so Le stayed
-at 0.35 nH, and was later raised to 0.37 nH for the top of the band. The tank cmim and the DC block keep their schematic values, since
-S21 holds at least 0.8 dB of margin at every corner with them.
+at 0.35 nH, and was later raised to 0.37 nH for the top of the band. The tank cmim and the DC block keep their schematic values. The
+macro's straps add 0.9 fF to tank (163.0 fF in the macro's extraction against
+162.2 fF in the two blocks'), so neither the tank cmim nor Lg was retuned for
+them; the series spoiler was shortened from 8.25 to 6.8 um for the tank
+loop's drawn wiring, which only the macro's extraction with wire resistance
+sees (`doc/failures.rst`).
 
 ### Returns
 
