@@ -85,10 +85,13 @@ noise-params:
 
 # Shortest benches at the crossings, then the macro's S21 with wire resistance there, outside CI
 crossings:
-	tclsh scripts/crossings.tcl benches/crossings.toml $(CROSSINGS)
-	@for corner in $(CROSSINGS); do \
-	    $(SIGNOFF) sim benches/crossings_macro.toml sparam --corner $$corner --samples 0 | grep "^sparam" || exit 1; \
-	done
+	@status=0; \
+	tclsh scripts/crossings.tcl benches/crossings.toml $(CROSSINGS) || status=1; \
+	for corner in $(CROSSINGS); do \
+	    $(SIGNOFF) sim benches/crossings_macro.toml sparam --corner $$corner --samples 0 > build/crossings_macro_$$corner.log 2>&1; \
+	    grep "^sparam\|^row" build/crossings_macro_$$corner.log || { echo "crossings: no macro figures at $$corner"; status=1; }; \
+	done; \
+	exit $$status
 
 # Compression and two-tone sweeps of the model at every corner, outside CI
 model-sweeps: build/layout/miyor_core.gds

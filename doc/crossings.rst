@@ -150,11 +150,60 @@ Bias loop margin (deg)          74.65           66.75           70.53           
 Every binding row holds at every crossing, and fast_hot now holds the 16 dB
 stretch bound as well.
 
+The drawn macro
+---------------
+
+``make crossings`` at commit 771c939 (the tables' commit f8f4d19 changes
+documents only), with both blocks extracted with capacitance only, the
+series spoiler shortened to 6.8 um for the tank loop's wiring, and the soft
+start in the bias block:
+
+==============================  ==============  ==============  ==============  ==============  ==============
+Figure                          slow_cold_bcs   fast_hot        fast_hot_wcs    slow_hot_bcs    fast_cold_wcs
+==============================  ==============  ==============  ==============  ==============  ==============
+S21 min, 2.40-2.48 GHz (dB)     14.267          16.026          16.055          14.725          16.901
+S21 max, 2.40-2.48 GHz (dB)     14.495          **16.365**      **16.289**      14.94           **17.074**
+S11 max, 2.40-2.48 GHz (dB)     -17.385         -17.412         -18.15          -18.122         -16.722
+Rollett K min                   46.537          64.29           87.919          82.698          63.41
+Rollett delta max               0.94714         0.93993         0.93574         0.92087         0.95471
+NF at 2.44 GHz (dB)             1.404           2.0845          1.9952          2.4642          1.0929
+Vce max, EN high (V)            1.2428          1.0615          1.0633          1.2131          1.2801
+Vce max, EN low (V)             0.57164         0.14577         0.20678         0.26167         0.48173
+Input current / ratio           1.0032          1.0123          1.027           1.0262          1.0286
+Sink current / ratio            1.0264          1.0093          1.0096          1.0155          1.0623
+Supply power (mW)               21.299          32.46           31.917          **36.855**      24.224
+Bias loop margin (deg)          67.01           62.5            67.17           69.63           65.68
+==============================  ==============  ==============  ==============  ==============  ==============
+
+The same command then runs sparam on the whole macro extracted with wire
+resistance (``benches/crossings_macro.toml``, which includes
+``signoff/miyor_macro.toml``):
+
+==============================  ==============  ==============  ==============  ==============  ==============
+Figure                          slow_cold_bcs   fast_hot        fast_hot_wcs    slow_hot_bcs    fast_cold_wcs
+==============================  ==============  ==============  ==============  ==============  ==============
+S21 min, 2.40-2.48 GHz (dB)     14.175          15.726          15.375          14.374          16.373
+S21 max, 2.40-2.48 GHz (dB)     14.328          15.991          15.691          14.48           **16.622**
+S11 max, 2.40-2.48 GHz (dB)     -14.313         -15.388         -16.538         -14.633         -15.353
+Rollett K min                   9.0613          7.937           8.9479          9.8375          7.1794
+Rollett delta max               0.94292         0.93566         0.92949         0.91707         0.94776
+==============================  ==============  ==============  ==============  ==============  ==============
+
+Every binding row holds at every crossing. With capacitance only, the top of
+the band passes the 16 dB stretch bound at three crossings, 0.45 dB above
+the same figure with wire resistance at fast_cold_wcs, which is the reading
+to go by (``doc/datasheet.rst``, Gain with the wiring). With wire resistance
+only fast_cold_wcs passes it, at 16.62 dB. The supply power at slow_hot_bcs
+(2.5 V, 125 C) reads 36.9 mW; the specification states its 36 mW at the
+typical corner, where it is 27.6 mW, so the crossings script reports it as a
+miss although the row judges tt alone.
+
 Open at the crossings
 ---------------------
 
-At fast_cold_wcs the top of the band is 16.53 dB, over the 16 dB bound of the
-stretch row s21_top. That row gates nothing, and the crossing is not a corner
+At fast_cold_wcs the top of the band was 16.53 dB before the macro was drawn
+(16.62 dB now with wire resistance), over the 16 dB bound of the stretch row
+s21_top. That row gates nothing, and the crossing is not a corner
 of CI. The excess comes from the fast npn13G2 at -40 C against wcs passives,
 and the load cannot take it out without costing the same at slow_hot, the
 lowest corner. Three attempts were made on commit 5854d0d with Le changed

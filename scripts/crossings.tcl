@@ -81,7 +81,13 @@ foreach corner $corners {
 }
 
 # Name the source of the table
-set source [expr {[dict exists $schematic miyor_core] ? "schematic" : "extracted core"}]
+set drawn {}
+foreach cell {miyor_core emitter_follower} {
+    if {![dict exists $schematic $cell]} {
+        lappend drawn $cell
+    }
+}
+set source [expr {[llength $drawn] ? "extracted [join $drawn { and }]" : "schematic"}]
 if {[catch {exec git rev-parse --short HEAD} commit]} {
     set commit unknown
 }

@@ -117,11 +117,12 @@ outline holds the two blocks, the 10 um gap between them, the lanes of the
 sinkb strap on its left and top, the follower's ground band under the core,
 and the outer ring.
 
-At the crossing fast_cold_wcs, outside CI, the top of the band read 16.53 dB
-in the last `make crossings` (core extracted, follower schematic, commit
-eadbb4b), which was not rerun with the follower drawn; `doc/crossings.rst` records three attempts and why that stretch
-bound is out of reach with margin on the 13 dB floor, and `signoff/pending`
-lists it.
+At the crossing fast_cold_wcs, outside CI, the top of the band reads
+16.62 dB with the whole macro extracted with wire resistance (17.07 dB with
+capacitance only) in `make crossings` at commit 771c939;
+`doc/crossings.rst` records three attempts and why that stretch bound is out
+of reach with margin on the 13 dB floor, and `signoff/pending` lists it.
+Every binding row holds at every crossing.
 
 ![The drawn hard macro: the core on the left, the follower on the right, the follower's ground band below](doc/layout.png)
 
@@ -232,6 +233,6 @@ Python that has pytest first on your PATH, as `.ci/run` does with its venv.
 | `make datasheet` | After a whole `make signoff`, rewrites the datasheet's generated tables (`doc/datasheet_rows.rst`, `doc/datasheet_model.rst`, `doc/model_sweeps.rst`) and curves from that run. |
 | `make model-sweeps` | Runs the model bench at every corner, then sweeps the model's gain against input power and its two-tone intermodulation in Icarus (`MODEL_SWEEPS="--run build/signoff/miyor"` takes the parameters from a whole sign-off run), and writes `doc/model_sweeps.rst`. |
 | `make two-tone-asymmetry` | Reruns the iip3 bench at tt with one impedance changed at a time, to show the cause of the unequal third-order products (datasheet). |
-| `make crossings` | Runs the shortest benches at the crossings, outside CI, and prints their table (`doc/crossings.rst`). |
+| `make crossings` | Runs the shortest benches at the crossings, outside CI, and prints their table, then the whole macro's S21 with wire resistance there (`doc/crossings.rst`). |
 
 `.ci/run` installs what it uses and calls `make test`.
