@@ -30,8 +30,10 @@ It calls ``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0``
 for sparam, noise, dc and bias_loop at each crossing, then prints the table
 below, the commit that it ran on, and every row that signoff reported as
 missed. The dc figures are those at the crossing's own supply and temperature.
-It exits non-zero when a row is missed or a run gives no figures. A full pass
-takes about a minute.
+It then runs sparam at each crossing on the whole macro extracted with wire
+resistance (``benches/crossings_macro.toml``) and prints its figures. It
+exits non-zero when a row is missed or a run gives no figures. A full pass
+took 13 minutes for the first part at commit 771c939.
 
 The configuration ``benches/crossings.toml`` includes ``signoff/miyor.toml``
 and adds the four crossings that CI does not run. It is kept out of
