@@ -208,9 +208,10 @@ all four configurations: the spec group of `signoff/miyor.toml` 794 s and its
 faults 665 s, and in `signoff/miyor_macro.toml` the extraction with wire
 resistance 88 s and the S21 row at four corners 144 s.
 
-`.ci/run` on a fresh clone with an empty HOME took 1651 s at commit a2881e1
-on 8 cores, of which `make test` took 1641 s, with other simulations sharing
-the cores; the architecture's CI budget is 30 minutes.
+`.ci/run` on a fresh clone with an empty HOME took 1683 s at commit 063412b
+on 8 cores, all four configurations ending in SIGNOFF PASS, of which `make
+test` took 1674 s; the architecture's CI budget is 30 minutes, against a
+design target of 20 minutes that it misses.
 
 ## Use
 
