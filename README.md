@@ -208,12 +208,11 @@ all four configurations: the spec group of `signoff/miyor.toml` 794 s and its
 faults 665 s, and in `signoff/miyor_macro.toml` the extraction with wire
 resistance 88 s and the S21 row at four corners 144 s.
 
-`.ci/run` on a fresh clone with an empty HOME passed at commit 063412b in
-1683 s and again at commit f449e1d in 1926 s, on 8 cores, all four
-configurations ending in SIGNOFF PASS each time (`make test` 1674 s and
-1918 s). The architecture's CI budget is 30 minutes, which the second run
-missed by 126 s, against a design target of 20 minutes; `signoff/pending`
-lists it as ci_time.
+`.ci/run` on a fresh clone with an empty HOME passed at commits 063412b,
+f449e1d and baf1808 in 1683 s, 1926 s and 1613 s, on 8 cores, all four
+configurations ending in SIGNOFF PASS each time. The architecture's CI
+budget is 30 minutes, which the run at f449e1d missed by 126 s, against a
+design target of 20 minutes; `signoff/pending` lists it as ci_time.
 
 ## Use
 
