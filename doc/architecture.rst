@@ -226,7 +226,8 @@ gap. It draws only what joins them and the macro's edge:
 - tank: TopMetal1 across the gap; vcci: TopMetal2 from the rail's end.
 - sinkb: 4 um of Metal2 from the core's pin on its left edge, up a lane on
   the left, along the top and down the gap to the follower's pin (917 um,
-  24.6 ohm; the sink's base current flows in it).
+  25.0 ohm; the sink's base current, 29.4 uA at slow_hot, drops 0.74 mV in
+  it).
 - Ground: the gnd pin is a Metal1 to Metal5 plate on the bottom edge right
   under the core's gnd pin, where the core's ground (its references'
   ballasts and the divider) comes down, and where Le returns beside the emit

@@ -36,8 +36,10 @@ exits non-zero when a row is missed or a run gives no figures. A full pass
 took 13 minutes for the first part at commit 771c939.
 
 The configuration ``benches/crossings.toml`` includes ``signoff/miyor.toml``
-and adds the four crossings that CI does not run. It is kept out of
-``signoff/`` because CI runs every configuration there.
+and ``benches/crossing_corners.toml``, which holds the four crossings that CI
+does not run; ``benches/crossings_macro.toml`` includes the same corners with
+``signoff/miyor_macro.toml``. They are kept out of ``signoff/`` because CI
+runs every configuration there.
 
 First cut
 ---------

@@ -68,10 +68,10 @@ vcc      supply     Metal4, N    2.25 to 2.5 V, 2.4 V typical    at most 1 nH of
 gnd      ground     Metal5, S    one ground                      the whole return; tied to the substrate
 =======  =========  ===========  ==============================  =============================================
 
-Pin currents at the dc bench's most, fast_cold, 2.5 V and 125 C: vcc 14.5 mA
-(11.0 mA at tt), of which 5.0 mA leaves at vcci through Lload and comes back
-at lld for the input stage and cascode, and 8.2 mA feeds the follower's sink;
-ibias 264 uA; gnd returns all of it, about 11 mA through the pin and the
+Pin currents at the dc bench's most, fast_cold, 2.5 V and 125 C, in the whole
+``make signoff`` at commit 771c939: vcc 15.0 mA (11.3 mA at tt), of which
+5.0 mA leaves at vcci through Lload and comes back at lld for the input stage
+and cascode, and 8.2 mA feeds the follower's sink; ibias 265 uA; gnd returns all of it, about 11 mA through the pin and the
 input stage's 5 mA through Le. rfb, emit and rfout carry no other DC, en
 only the leakage of an HV NMOS gate. Inside each block and in the macro's
 straps every strap and via array on these currents is held within the
@@ -82,9 +82,11 @@ Placement. Return Le at the gnd pin, right beside emit: the macro brings
 the core's ground (its references' ballasts) and the follower's ground to
 that pin apart, and the input mirror compares the core's ground with Le's
 return, so a shared impedance there unbalances it (about 0.08 dB of S21 a
-mV). Put Lload between lld and vcci at the top edge, with short leads: the
-loop's own wiring in the macro is about 0.6 ohm, and each further ohm costs
-about 0.6 dB of gain at slow_hot. The abstract obstructs each metal over the
+mV, by the design review's estimate). Put Lload between lld and vcci at the
+top edge, with short leads: the loop's own wiring in the macro is about 0.6
+ohm (the core script's estimate), and each further ohm costs about 0.6 dB of
+gain at slow_hot (the loop's extracted wiring, 0.63 ohm, cost 0.40 dB there in
+a scratch run on the macro's extraction, ``doc/failures.rst``). The abstract obstructs each metal over the
 area that the macro uses on it, apart from the pins, so route nothing over
 the macro.
 

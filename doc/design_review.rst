@@ -387,7 +387,8 @@ specification. No limit was eased for any of them.
        return (the core's link to the gnd pin, 0.033 ohm at the core's
        2.44 mA: 0.081 mV) and refuses to write the GDS above 0.3 mV; it
        prints the follower's own band (0.19 ohm at 8.6 mA: 1.64 mV, in the
-       sink mirror alone) and the sinkb strap (24.6 ohm). A scratch run of
+       sink mirror alone) and the sinkb strap (25.0 ohm, 0.74 mV at the
+       sink's 29.4 uA of base current at slow_hot). A scratch run of
        dc with those two drops as sources (README, Returns) moved in_ratio
        by +0.2 % and sink_ratio by -3.2 % at tt. ``signoff/miyor_macro.toml``
        extracts wire resistance, so its s21 row simulates the straps.

@@ -547,7 +547,7 @@ series spoiler to its right edge, and Lload's vcci end came back along the
 TopMetal2 rail, so about 5.7 ohm of wiring sat in series with Lload, against
 the spoiler's own 3.7 ohm. Extraction is capacitance only, so no row saw it.
 Extracted with wire resistance (``parasitics = "rc"``, a scratch
-configuration), the core gave 13.09 dB of S21 at tt against 15.60 dB with
+configuration on a copy of commit 7e3082e), the core gave 13.09 dB of S21 at tt against 15.60 dB with
 capacitance only; with lld's wiring set to 1 mohm in that netlist it gave
 15.63 dB. Cause: the coil pins were placed for the follower's abutment, not
 for the tank's loop. Fix: both coil pins moved to the core's top edge over
@@ -561,7 +561,8 @@ S21 at slow_hot with the whole macro extracted with wire resistance
 -------------------------------------------------------------------
 
 The first whole-macro run of ``signoff/miyor_macro.toml``, which extracts
-wire resistance, read 12.69 dB at slow_hot against the 13 dB row (15.10 dB at
+wire resistance (on a scratch copy of commit 7e3082e with the macro and the
+loop's new pins), read 12.69 dB at slow_hot against the 13 dB row (15.10 dB at
 tt), where the capacitance-only configuration of the same drawing read
 13.52 dB. Setting groups of the extracted resistors to 1 mohm at slow_hot
 showed where it went: the follower's own wiring 0.43 dB (Magic puts 1.9 ohm

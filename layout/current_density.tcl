@@ -9,6 +9,39 @@ array set density_limit {
 set density_target 0.7
 set density_rows {}
 
+# Highest currents of the dc bench in mA at fast_cold and 2.5 V, for every script's
+# straps: the supply (14.98 mA) and the input stage with the cascode (4.97 mA) at 125 C
+# with both blocks extracted (make signoff at commit 771c939), and from the schematic
+# the divider at -40 C, the helper's feed, the follower's sink at 125 C (8.13 mA) and
+# its bleed at its most, 2 V over 5 kohm
+set supply_ma 15.0
+set stage_ma 4.97
+set divider_ma 1.52
+set ibias_ma 0.27
+set helper_ma 0.4
+set sink_ma 8.2
+set bleed_ma 0.4
+
+# Ground returns: the core's tie beside the reference carries IBIAS with the bleed, the
+# enable and the ramp copy; the core's gnd pin adds the divider and the helper; the
+# follower's ground bus carries its sink and bleed
+set reference_tie_ma [expr {$ibias_ma + 0.2 + 0.05}]
+set core_ground_ma [expr {$divider_ma + $helper_ma + $reference_tie_ma}]
+set follower_ground_ma [expr {$sink_ma + $bleed_ma}]
+
+# Sheet and cut resistances of the kit's LEF in ohm, for the path estimates that
+# extraction leaves out
+array set lef_sheet {metal1 0.135 metal2 0.103 metal3 0.103 metal4 0.103 metal5 0.103 metal6 0.021 metal7 0.0145}
+array set lef_cut {via1 20.0 via2 20.0 via3 20.0 via4 20.0 via5 4.0 via6 2.2}
+
+proc parallel {args} {
+    set g 0.0
+    foreach r $args {
+        set g [expr {$g + 1.0 / $r}]
+    }
+    return [expr {1.0 / $g}]
+}
+
 # Sheet resistance of each metal at tt in ohm a square (the kit's Magic extraction)
 array set sheet_ohm {
     metal1 0.110 metal2 0.088 metal3 0.088 metal4 0.088 metal5 0.088 metal6 0.018 metal7 0.011

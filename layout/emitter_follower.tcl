@@ -8,12 +8,8 @@ proc row {r} {
     return [expr {20 + 7.6 * $r}]
 }
 
-# Highest currents in mA: the sink's is the dc bench's at fast_cold, 2.5 V and 125 C
-# (8.13 mA on the schematic); the bleed's is its most, 2 V over 5 kohm. The follower
-# units, fe and the ground bus carry both.
-set sink_ma 8.2
-set bleed_ma 0.4
-set current [expr {$sink_ma + $bleed_ma}]
+# The follower units, fe and the ground bus carry both the sink and the bleed
+set current $follower_ground_ma
 set sinks {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24}
 set followers {25 26 27 28}
 set dummies {0 29}
@@ -159,18 +155,16 @@ stack [expr {$bus_x1 + 1.1}] 3 [expr {$bus_x2 - 1.1}] 4.9 1 6
 
 # Estimate the sink's emitter path from each ballast to the gnd port, which adds to the
 # ballast's drop. Extraction is capacitance only, so this figure is the only record of it.
-# Via1 to Via4 take 20 ohm a cut and TopVia1 4 ohm (the kit's LEF), metal1 135 and metal2
-# 103 mohm a square, TopMetal1 21 and TopMetal2 14.5. A unit's own part is its finger and
-# stack; the bus is shared, so each segment is weighted by the units whose current it carries.
+# A unit's own part is its finger and stack; the bus is shared, so each segment is
+# weighted by the units whose current it carries.
 set finger_squares [expr {($stack_x1 - $ballast_x) / 2.3}]
-set r_finger [expr {1.0 / (1.0 / (0.135 * $finger_squares) + 1.0 / (0.103 * $finger_squares))}]
+set r_finger [parallel [expr {$lef_sheet(metal1) * $finger_squares}] [expr {$lef_sheet(metal2) * $finger_squares}]]
 set y [row 1]
 set r_stack 0.0
-foreach level {1 2 3 4} {
-    set r_stack [expr {$r_stack + 20.0 / [cuts via$level $stack_x1 [expr {$y - 7.2}] $stack_x2 [expr {$y - 2.4}]]}]
+foreach level {1 2 3 4 5} {
+    set r_stack [expr {$r_stack + $lef_cut(via$level) / [cuts via$level $stack_x1 [expr {$y - 7.2}] $stack_x2 [expr {$y - 2.4}]]}]
 }
-set r_stack [expr {$r_stack + 4.0 / [cuts via5 $stack_x1 [expr {$y - 7.2}] $stack_x2 [expr {$y - 2.4}]]}]
-set bus_siemens_um [expr {$bus_width / 0.021 + $bus_width / 0.0145}]
+set bus_siemens_um [expr {$bus_width / $lef_sheet(metal6) + $bus_width / $lef_sheet(metal7)}]
 set count [llength $sinks]
 set drop 0.0
 set total 0.0

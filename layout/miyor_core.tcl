@@ -4,13 +4,6 @@ source [file join [file dirname [info script]] drawing.tcl]
 source [file join [file dirname [info script]] current_density.tcl]
 open_cell miyor_core npn13g2_nx10.gds npn13g2_nx1.gds
 
-# Highest currents of the dc bench in mA (schematic, fast_cold, 2.5 V): the supply and
-# the input stage with the cascode at 125 C, the divider at -40 C
-set supply_ma 14.5
-set stage_ma 4.96
-set divider_ma 1.52
-set ibias_ma 0.27
-
 # The core's own drawing procedures, for its HV MOS
 # HV MOS without guard ring, gates joined by a metal1 bar on top, pitch l + 0.38
 proc mos {kind name x y w l fingers} {
@@ -286,10 +279,9 @@ stack 11.1 152.3 12.1 155.0 2 6
 rect metal5 7.0 106.0 16.1 114.0
 stack 15.2 106.2 16.0 113.8 1 5
 
-# Start-up currents in mA: the bias supply at 125 C, and the feed of the helper and its
-# follower at 2.5 V
+# Start-up current of the bias supply at 125 C, in mA, and the helper's feed
 set supply_bias_ma 0.5
-set follower_ma 0.4
+set follower_ma $helper_ma
 strap_current "helper collector feed" metal2 0.9 $follower_ma
 via_current "helper collector feed" via1 [cuts via1 12.75 155.8 13.65 156.5] $follower_ma
 via_current "bias supply to the feed" via1 [cuts via1 12.75 163.5 13.65 164.2] $follower_ma
@@ -333,7 +325,7 @@ rect metal5 -136.9 150.8 -134.0 193.6
 
 # The reference, the bleed, the enable and the ramp copy return through the tie beside
 # the reference. The rgc clamp conducts only with EN low, while the bleed is off.
-strap_current "reference ground tie" metal1 0.8 [expr {$ibias_ma + 0.2 + 0.05}]
+strap_current "reference ground tie" metal1 0.8 $reference_tie_ma
 
 # bline up to the clamp
 stack 7.5 140 8.5 141 2 4
@@ -433,11 +425,10 @@ foreach level {1 2 3} {
         [expr {$ground_x2 - 0.1}] [expr {$y2 - 0.1}]] $divider_ma
 }
 strap_current "divider ground strap" metal4 [expr {$ground_x2 - $ground_x1}] [expr {$divider_ma + $follower_ma}]
-set ground_ma [expr {$divider_ma + $follower_ma + $ibias_ma + 0.2 + 0.05}]
 foreach level {1 2 3} {
     via_current "ground strap to gnd pin" via$level [cuts via$level 0.1 1.1 9.9 2.1] [expr {$divider_ma + $follower_ma}]
 }
-strap_current "gnd pin" metal1 10.0 $ground_ma
+strap_current "gnd pin" metal1 10.0 $core_ground_ma
 
 # cb tap between segments 7 and 8, out to the cascode base bus
 lassign [divider_head 7 bottom] y1
@@ -570,10 +561,7 @@ strap_current "vcci riser and pin" metal7 19.0 $stage_ma
 
 # Estimate of the tank loop's wiring, which extraction leaves out: the cmim's top plate
 # along the tank rail to the series spoiler, its two heads, the lld strap, then from the
-# vcci pin down the riser to the cmim's bottom plate. Sheet and cut resistances are the
-# kit's LEF figures (see the sink's path in the follower's script).
-array set lef_sheet {metal1 0.135 metal3 0.103 metal6 0.021 metal7 0.0145}
-array set lef_cut {via1 20.0 via2 20.0 via3 20.0 via4 20.0 via5 4.0 via6 2.2}
+# vcci pin down the riser to the cmim's bottom plate, from the kit's LEF figures.
 set parts {}
 lappend parts "tank rail" [expr {$lef_sheet(metal6) * (186 - 142.0) / 10.0}]
 set r 0.0

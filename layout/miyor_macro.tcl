@@ -6,13 +6,6 @@ source [file join [file dirname [info script]] drawing.tcl]
 source [file join [file dirname [info script]] current_density.tcl]
 open_cell miyor_macro miyor_core.gds emitter_follower.gds
 
-# Highest currents in mA: the follower's sink and bleed (its script), the core's ground
-# pin (its script), the supply and the cascode stage (the dc bench at fast_cold, 2.5 V)
-set follower_ma 8.6
-set core_ground_ma 2.44
-set supply_ma 14.5
-set stage_ma 4.96
-
 # The core at its own origin, the follower 10 um to its right, their tank, vcci and
 # sinkb pins facing across the gap at the same heights
 set follower_x 432.0
@@ -33,11 +26,11 @@ tie [expr {$right - 1.2}] $bottom $right $top
 
 # Tank: TopMetal1 across the gap, from the core's tank pin to the follower's input
 rect metal6 418 209 [expr {$follower_x + 4}] 214
-strap_current "tank strap" metal6 5.0 $follower_ma
+strap_current "tank strap" metal6 5.0 $follower_ground_ma
 
 # vcci: TopMetal2 from the end of the core's rail to the follower's vcci pin
 rect metal7 414 240 [expr {$follower_x + 4}] 246
-strap_current "vcci strap to the follower" metal7 6.0 $follower_ma
+strap_current "vcci strap to the follower" metal7 6.0 $follower_ground_ma
 
 # sinkb: Metal2 from the core's pin on its left edge, up the left lane, along the top
 # lane and down the gap to the follower's pin. The sink's base current flows in it.
@@ -48,10 +41,16 @@ set gap_lane_x 424.0
 rect metal2 $left_lane_x 102.5 [expr {$left_lane_x + $lane}] [expr {$top_lane_y + $lane}]
 rect metal2 $left_lane_x $top_lane_y [expr {$gap_lane_x + $lane}] [expr {$top_lane_y + $lane}]
 rect metal2 $gap_lane_x 102.5 [expr {$gap_lane_x + $lane}] [expr {$top_lane_y + $lane}]
-rect metal2 [expr {$left_lane_x + $lane}] 103.6 -136.0 104.4
-rect metal2 [expr {$gap_lane_x + $lane}] 103.6 [expr {$follower_x + 4}] 104.4
+set core_link [list [expr {$left_lane_x + $lane}] 103.6 -136.0 104.4]
+set follower_link [list [expr {$gap_lane_x + $lane}] 103.6 [expr {$follower_x + 4}] 104.4]
+rect metal2 {*}$core_link
+rect metal2 {*}$follower_link
 set sinkb_length [expr {2 * ($top_lane_y + $lane / 2 - 104.0) + ($gap_lane_x - $left_lane_x)}]
-set sinkb_ohm [expr {0.103 * $sinkb_length / $lane + 0.103 * (2 * 4.0) / 0.8}]
+set sinkb_ohm [expr {$lef_sheet(metal2) * $sinkb_length / $lane}]
+foreach link [list $core_link $follower_link] {
+    lassign $link x1 y1 x2 y2
+    set sinkb_ohm [expr {$sinkb_ohm + $lef_sheet(metal2) * ($x2 - $x1) / ($y2 - $y1)}]
+}
 
 # Ports on the top edge: the coil ports lld (TopMetal1) and vcci (TopMetal2) straight
 # up from the core's pins over the tank, and vcc (Metal4) up from the core's vcc pin
@@ -70,7 +69,7 @@ strap_current "ibias port" metal3 1.1 0.27
 
 # rfout: TopMetal1 from the follower's output pin to the right edge
 rect metal6 [expr {$follower_x + 150}] 231 $right 236.5
-strap_current "rfout port" metal6 5.5 $follower_ma
+strap_current "rfout port" metal6 5.5 $follower_ground_ma
 
 # emit: TopMetal1 down from the core's emit pin to the bottom edge
 rect metal6 48.5 $bottom 68.6 1.0
@@ -116,30 +115,21 @@ rect metal6 {*}$landing
 rect via6 [expr {$plate_x1 + 0.5}] [expr {$band_y1 + 0.5}] 43.5 [expr {$pin_top - 0.5}]
 rect via5 [expr {$plate_x1 + 0.5}] [expr {$band_y1 + 0.5}] [expr {$plate_x2 - 0.5}] [expr {$pin_top - 0.5}]
 
-strap_current "follower ground band" metal6 $band_width $follower_ma
-strap_current "follower ground band" metal7 $band_width $follower_ma
-strap_current "band across the emit port" metal7 $band_width $follower_ma
-via_current "band, TopVia2 along it" via6 [cuts via6 72.5 [expr {$band_y1 + 0.5}] [expr {$bus_x2 - 0.5}] [expr {$band_y2 - 0.5}]] $follower_ma
-via_current "band onto the landing" via6 [cuts via6 [expr {$plate_x1 + 0.5}] [expr {$band_y1 + 0.5}] 43.5 [expr {$pin_top - 0.5}]] $follower_ma
-via_current "landing onto the plate" via5 [cuts via5 [expr {$plate_x1 + 0.5}] [expr {$band_y1 + 0.5}] [expr {$plate_x2 - 0.5}] [expr {$pin_top - 0.5}]] $follower_ma
-strap_current "gnd plate" metal5 [expr {$plate_x2 - $plate_x1}] [expr {$follower_ma + $core_ground_ma}]
+strap_current "follower ground band" metal6 $band_width $follower_ground_ma
+strap_current "follower ground band" metal7 $band_width $follower_ground_ma
+strap_current "band across the emit port" metal7 $band_width $follower_ground_ma
+via_current "band, TopVia2 along it" via6 [cuts via6 72.5 [expr {$band_y1 + 0.5}] [expr {$bus_x2 - 0.5}] [expr {$band_y2 - 0.5}]] $follower_ground_ma
+via_current "band onto the landing" via6 [cuts via6 [expr {$plate_x1 + 0.5}] [expr {$band_y1 + 0.5}] 43.5 [expr {$pin_top - 0.5}]] $follower_ground_ma
+via_current "landing onto the plate" via5 [cuts via5 [expr {$plate_x1 + 0.5}] [expr {$band_y1 + 0.5}] [expr {$plate_x2 - 0.5}] [expr {$pin_top - 0.5}]] $follower_ground_ma
+strap_current "gnd plate" metal5 [expr {$plate_x2 - $plate_x1}] [expr {$follower_ground_ma + $core_ground_ma}]
 strap_current "link to the core's gnd pin" metal1 10.0 $core_ground_ma
 
-# Returns (B2). Sheet and cut resistances are the kit's LEF figures. The input mirror
+# Returns (B2), from the kit's LEF figures. The input mirror
 # compares the core's ground, where its reference's ballast returns, with Le's return at
 # the pin; the sink mirror compares the same core ground with the follower's ground bus.
 # So the core's link to the pin lies in both mirrors' loops: its drop at the core's
 # ground current is the shared drop, 0.3 mV at most. The follower's band lies in the
 # sink mirror's alone, and its drop is printed beside it.
-array set lef_sheet {metal1 0.135 metal2 0.103 metal3 0.103 metal4 0.103 metal5 0.103 metal6 0.021 metal7 0.0145}
-array set lef_cut {via1 20.0 via2 20.0 via3 20.0 via4 20.0 via5 4.0 via6 2.2}
-proc parallel {args} {
-    set g 0.0
-    foreach r $args {
-        set g [expr {$g + 1.0 / $r}]
-    }
-    return [expr {1.0 / $g}]
-}
 # Core link: Metal1 to Metal3 and Metal4 in parallel from the core's pin to the plate,
 # then the plate's five metals from its top to the pin's top edge
 set link_m1 [expr {$lef_sheet(metal1) * (2.2 - $plate_y2) / 10.0}]
@@ -161,9 +151,12 @@ set band_ohm [expr {$band_ohm + $lef_sheet(metal7) * (72.0 - 0.5 * ($plate_x1 + 
 set band_ohm [expr {$band_ohm + $lef_cut(via6) / [cuts via6 [expr {$plate_x1 + 0.5}] [expr {$band_y1 + 0.5}] 43.5 [expr {$pin_top - 0.5}]]}]
 set band_ohm [expr {$band_ohm + $lef_cut(via5) / [cuts via5 [expr {$plate_x1 + 0.5}] [expr {$band_y1 + 0.5}] [expr {$plate_x2 - 0.5}] [expr {$pin_top - 0.5}]]}]
 puts [format "follower return: band %.4f ohm at %.2f mA: %.3f mV, in the sink mirror alone (the follower's ballast takes its path up to its own gnd port)" \
-    $band_ohm $follower_ma [expr {$band_ohm * $follower_ma}]]
-puts [format "sinkb strap: %.1f um of %.1f um Metal2, %.1f ohm; its drop is its base current times this (%.2f mV at 20 uA)" \
-    $sinkb_length $lane $sinkb_ohm [expr {$sinkb_ohm * 0.020}]]
+    $band_ohm $follower_ground_ma [expr {$band_ohm * $follower_ground_ma}]]
+# The sink's base current is 29.4 uA at most, at slow_hot, in the sparam deck's operating
+# point with a 0 V source in sinkb (commit 771c939); tt gives 7.8 uA
+set sinkb_ua 29.4
+puts [format "sinkb strap: %.1f um of %.1f um Metal2, %.1f ohm, %.2f mV at the sink's %.1f uA of base current, in the sink mirror alone" \
+    $sinkb_length $lane $sinkb_ohm [expr {$sinkb_ohm * $sinkb_ua / 1000}] $sinkb_ua]
 if {$shared_mv > 0.3} {
     puts "error: the shared return's drop is over its 0.3 mV budget, so no GDS is written"
     quit -noprompt

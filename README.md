@@ -146,7 +146,10 @@ balance on a few mV, so `layout/miyor_macro.tcl` brings the core's ground and
 the follower's ground to the gnd pin apart and prints their drops in `make
 layout`: the core's link to the pin, which both mirrors share, 0.033 ohm at
 the core's 2.44 mA (0.081 mV, against the 0.3 mV budget), and the follower's
-own band, 0.19 ohm at 8.6 mA (1.64 mV, in the sink mirror alone). A scratch
+own band, 0.19 ohm at 8.6 mA (1.64 mV, in the sink mirror alone), and the
+sinkb strap, 25.0 ohm, which drops 0.74 mV at the sink's 29.4 uA of base
+current at slow_hot (the sparam deck's operating point at commit 771c939
+with a 0 V source in sinkb; 7.8 uA at tt). A scratch
 run of the dc bench at commit 771c939 with the two drops added as sources
 (the blocks' ground ports renamed in the extracted netlists, since ngspice
 reads a node named gnd as ground even inside a subcircuit) gave:
@@ -157,8 +160,9 @@ reads a node named gnd as ground even inside a subcircuit) gave:
 | sink_ratio | 1.0269 | 0.9938 | 1.0329 | 1.0054 |
 | sink current | 6.12 mA | 5.93 mA | 8.19 mA | 7.97 mA |
 
-The runs without drops equal the sign-off's figures. The input mirror moves
-by 0.2 %, and the sink by -3 %, which lowers the follower's current and
+The runs without drops equal the sign-off's figures. The sinkb drop was not
+added in them; at slow_hot it lowers the sink's Vbe by as much again as half
+the band's drop. The input mirror moves by 0.2 %, and the sink by -3 %, which lowers the follower's current and
 power by as much. The macro's own configuration extracts wire resistance,
 so its S21 row includes these drops; with every extracted ground resistor set
 to 1 mohm in that netlist, S21 at slow_hot moved by 0.015 dB (a scratch run
@@ -211,8 +215,9 @@ resistance 88 s and the S21 row at four corners 144 s.
 `.ci/run` on a fresh clone with an empty HOME passed at commits 063412b,
 f449e1d and baf1808 in 1683 s, 1926 s and 1613 s, on 8 cores, all four
 configurations ending in SIGNOFF PASS each time. The architecture's CI
-budget is 30 minutes, which the run at f449e1d missed by 126 s, against a
-design target of 20 minutes; `signoff/pending` lists it as ci_time.
+budget is 30 minutes, which the run at f449e1d missed by 126 s and the
+later one met, so the time varies by a few minutes from run to run; the
+design target of 20 minutes is missed.
 
 ## Use
 
