@@ -100,7 +100,8 @@ xq6 refc refb re6 gnd npn13G2 Nx=1
 xq7 refc refb re7 gnd npn13G2 Nx=1
 xq8 refc refb re8 gnd npn13G2 Nx=1
 
-* ballast: the DC drop of Le and the drawn emitter path (0.085 ohm) at 3.5 mA, taken at 25 uA
+* ballast: the DC drop of 0.35 nH of Le and the drawn emitter path (0.085 ohm) at
+* 3.5 mA, taken at 25 uA; Le at 0.40 nH drops 0.26 mV more, about 1 % of the input current
 xrb1 re1 gnd gnd rppd w=5u l=1.2u
 xrb2 re2 gnd gnd rppd w=5u l=1.2u
 xrb3 re3 gnd gnd rppd w=5u l=1.2u

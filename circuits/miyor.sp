@@ -8,9 +8,10 @@ xlg m1 rfb coil l=5.3n
 
 xmacro rfb emit lld vcci rfout ibias en vcc gnd miyor_macro
 * wT Le plus rb puts Re(Zin) near 50 ohm
-* 0.37 nH rather than 0.35 nH holds the top of the band under 16 dB in the
-* mismatch run, at 0.15 dB of the floor at slow_hot.
-xle emit gnd coil l=0.37n
+* 0.40 nH rather than 0.35 nH, because the larger wT Le takes more of the gain's
+* rise at fast, hot corners than of the floor at slow_hot, so the spread stays
+* within 3 dB.
+xle emit gnd coil l=0.40n
 * resonant with the tank cmim and device capacitance at 2.44 GHz
 * Large against the tank cmim, so the loaded Q stays near 2 and a cmim or hbt
 * corner detunes the band edges little.

@@ -1,9 +1,9 @@
 * MIYOR tuned load
 .subckt tuned_load tank lld vcci gnd
 * tank capacitance, resonant with Lload and the device capacitances at 2.44 GHz
-* Set so that slow_hot and slow_cold_bcs, detuned to either side, lose alike at
-* the band edges.
-xct tank vcci cap_cmim w=44.6u l=44.6u
+* Set on the macro extracted with wire resistance, so that slow_hot and
+* slow_cold_bcs, detuned to either side, lose alike at the band edges there.
+xct tank vcci cap_cmim w=42.8u l=42.8u
 
 * split Q-spoiler: rsil across the tank and rsil in series with Lload
 * The series part carries a little more of the loss, so a common sheet or

@@ -49,7 +49,7 @@ bias                bias.sp                Reference of eight npn13G2 Nx=1 (25 u
                                            IBIAS pin, and a split input feed (0.5 k to a decoupled midpoint, 3.5 k
                                            to the base), 4 um wide for matching. The ballasts are 1.2 um of rppd,
                                            sized for Le's 0.54 ohm plus the drawn emitter path's 0.085 ohm. Le at
-                                           0.37 nH has 0.57 ohm, and the 0.03 ohm left over is 0.1 mV at 3.5 mA.
+                                           0.40 nH has 0.61 ohm, and the 0.07 ohm left over is 0.26 mV at 3.5 mA.
 enable              bias.sp                The start-up sequence below. EN drives a 10 um HV NMOS with a 60 k rhigh
                                            pull-up (enb), inverted to enh. A delayed gate (vbg) switches the bias
                                            supply vccb and the two HV NMOS clamps, on the IBIAS pin and on the bias

@@ -476,7 +476,8 @@ rect metal7 362 113 374 246
 # Lload closes the tank's loop from lld to vcci, and extraction is capacitance only, so
 # both coil pins sit on the top edge right over the cmim and the series spoiler, and the
 # loop's wiring is wide and its via arrays large; the script prints its estimate below.
-device cap_cmim xct 120 200 w 44.6 l 44.6 lmax 75 wmax 75
+# Centred so that its right edges stay where the tank rail and the vcci riser meet them
+device cap_cmim xct 120.9 200 w 42.8 l 42.8 lmax 75 wmax 75
 rect metal6 73.5 184 100 188.7
 strap_current "tank bus to the cmim" metal6 4.7 $stage_ma
 # The cmim's bottom plate rises to a TopMetal2 riser that runs on to the vcci pin
