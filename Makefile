@@ -60,10 +60,12 @@ plots: build/layout/miyor_macro.gds
 	$(PYTHON) scripts/plot_layout.py build/layout/miyor_macro.gds doc/layout.png
 	$(PYTHON) scripts/plot_datasheet.py $(if $(MODEL_CSV),--model $(MODEL_CSV) )$(SIGNOFF_RUN)
 
-# Datasheet tables, model sweeps and curves from the last whole sign-off run
+# Datasheet tables, model sweeps and curves from the last whole sign-off run; the
+# model's parameters come from the macro's run, extracted with wire resistance
 REVISION ?= $(shell git rev-parse --short HEAD)
+MODEL_RUN ?= build/signoff/miyor_macro
 datasheet:
-	tclsh scripts/model_sweeps.tcl --run $(SIGNOFF_RUN) --revision $(REVISION)
+	tclsh scripts/model_sweeps.tcl --run $(MODEL_RUN) --revision $(REVISION)
 	tclsh scripts/datasheet_table.tcl doc $(REVISION) $(SIGNOFF_RUN) build/signoff/miyor_core build/signoff/emitter_follower build/signoff/miyor_macro
 	$(MAKE) plots MODEL_CSV=build/model_sweeps/compression.csv
 

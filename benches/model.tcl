@@ -86,6 +86,9 @@ set supplies "[schematic_include $netlist $root].include $env(SIGNOFF_NETLIST)
 .subckt miyor_front rfin $follower_in $follower_vcci $follower_sinkb ibias en vcc gnd
 [join $front_body "\n"]
 .ends miyor_front
+.subckt miyor_blocks $macro_ports
+[join $macro_body "\n"]
+.ends miyor_blocks
 vdd vdd 0 {vdd}
 xsup vdd vcc supply
 xib vdd ibias en ibias_source"
@@ -188,37 +191,48 @@ if {$settle_db > 0.05} {
 # The front's gain is from the source EMF, twice the incident wave.
 set composed [complex_product [complex_product $front_gain $follower_gain] {2 0}]
 set composed_db [complex_db $composed]
-set a1 [expr {pow(10, $composed_db / 20)}]
 puts [format "composed S21 %.4f dB" $composed_db]
 
 # Run the whole macro: S21 at 2.44 GHz with EN high, the band with EN low
-proc macro_circuit {enable} {
+proc macro_circuit {enable {cell miyor}} {
     global supplies
     return "$supplies
 ven en 0 $enable
 vp1 rfin 0 dc 0 portnum 1 z0 50
 vp2 rfout 0 dc 0 portnum 2 z0 50
-xdut rfin rfout ibias en vcc 0 miyor"
+xdut rfin rfout ibias en vcc 0 $cell"
 }
-set deck [file join $work macro_s21.sp]
-write_text $deck "macro S21
+
+proc macro_s21 {name cell} {
+    global work header frequency
+    set deck [file join $work $name.sp]
+    write_text $deck "$name S21
 .include $header
-[macro_circuit {{vlogic}}]
+[macro_circuit {{vlogic}} $cell]
 
 .control
 set num_threads=1
 set numdgt=10
 sp lin 1 $frequency $frequency
 let s21_db = db(s_2_1)
-let s21_re = real(s_2_1)
-let s21_im = imag(s_2_1)
-print s21_db s21_re s21_im
+print s21_db
 .endc
 .end
 "
-set log [simulate $deck]
-set s21_db [printed [printed_values $log] s21_db $log]
-puts [format "macro S21 %.4f dB at %g GHz" $s21_db [expr {$frequency / 1e9}]]
+    set log [simulate $deck]
+    set s21_db [printed [printed_values $log] s21_db $log]
+    puts [format "%s S21 %.4f dB at %g GHz" $name $s21_db [expr {$frequency / 1e9}]]
+    return $s21_db
+}
+set s21_db [macro_s21 macro miyor]
+
+# Correct the composed gain by the macro's wiring
+# Where the hard macro is extracted whole, its wire resistance costs gain that the
+# blocks' capacitance-only netlists leave out; the blocks' own macro shows none.
+set blocks_s21_db [macro_s21 blocks miyor_blocks]
+set wiring_db [expr {$s21_db - $blocks_s21_db}]
+set a1 [expr {pow(10, ($composed_db + $wiring_db) / 20)}]
+puts [format "wiring %.4f dB, model gain %.4f dB" $wiring_db [expr {$composed_db + $wiring_db}]]
 
 set deck [file join $work macro_off.sp]
 write_text $deck "macro S21 with EN low
@@ -267,11 +281,13 @@ set log [simulate $deck]
 set nf_db [printed [printed_values $log] nf_db $log]
 puts [format "noise figure %.4f dB" $nf_db]
 
-# Fit the cubic term to the macro's gain at three levels
-# 100 ns settles the rectified drive at slow_cold, as in the p1db bench.
+# Fit the cubic term to the blocks' macro at three levels
+# 100 ns settles the rectified drive at slow_cold, as in the p1db bench. The blocks
+# take the place of a macro extracted whole, whose transient runs over ten minutes
+# a level; a3 is scaled to a1 below, so the wiring's loss reaches it too.
 set gains [level_gains $work macro_levels $header "$supplies
 ven en 0 {vlogic}
-xdut rfin rfout ibias en vcc 0 miyor" $frequency $levels_dbm 100]
+xdut rfin rfout ibias en vcc 0 miyor_blocks" $frequency $levels_dbm 100]
 set fit [cubic_fit $levels_dbm $gains]
 set a3 [expr {[dict get $fit a3] * $a1 / [dict get $fit a1]}]
 puts [format "cubic fit: a1 %.5g, a3 %.5g per V^2, worst residual %.4f dB" \
@@ -306,6 +322,8 @@ set figures [list \
     follower_zin_re [dict get $follower_check zin_re] \
     follower_zin_im [dict get $follower_check zin_im] \
     composed_s21_db $composed_db \
+    blocks_s21_db $blocks_s21_db \
+    wiring_db $wiring_db \
     transistor_s21_db $s21_db \
     cubic_a1 [dict get $fit a1] \
     cubic_residual_db [dict get $fit residual_db] \

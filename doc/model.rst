@@ -41,9 +41,14 @@ Parameters from the blocks
 --------------------------
 
 The command bench ``model`` (``benches/model.tcl``) takes the parameters
-from block simulations at the corner that signoff gives it, with the core
-extracted and the follower from its schematic, and prints them as
-``model_a1``, ``model_a3``, ``model_nf_db`` and ``model_off_gain``.
+from block simulations at the corner that signoff gives it, and prints them
+as ``model_a1``, ``model_a3``, ``model_nf_db`` and ``model_off_gain``. The
+datasheet's model table comes from its run in ``signoff/miyor_macro.toml``,
+where the core and the follower are extracted with capacitance only and the
+whole macro is extracted with wire resistance, so the model gives the gain
+to plan with. ``signoff/miyor.toml`` runs the same bench with both blocks
+extracted with capacitance only, and there the whole macro is made of those
+blocks.
 
 1. The macro is split at the follower's input. The front (DC block, Lg, the
    core, Le and Lload) is written from ``circuits/miyor.sp`` with the
@@ -59,20 +64,32 @@ extracted and the follower from its schematic, and prints them as
    input impedance hung on the tank through a DC block, and the follower
    once more at the new voltages. The bench fails if the follower's gain
    moves more than 0.05 dB between its two runs.
-5. a1 is twice the product of the front's gain (from the source EMF to the
-   tank) and the follower's gain, which is \|S21\| of the composed blocks.
-6. A transient of the whole macro at -30, -24 and -20 dBm gives the gain at
-   each level, and a straight line through the gain in V/V against the square
-   of the incident amplitude gives a3 (the slope is 3/4 a3). a3 is scaled
-   by a1 over the line's own intercept, so the model compresses at the
-   transistors' level.
-7. A .noise run of the whole macro from 50 ohm at 290 K gives the noise
+5. The composed gain is twice the product of the front's gain (from the
+   source EMF to the tank) and the follower's gain, which is \|S21\| of the
+   composed blocks.
+6. S-parameter runs at 2.44 GHz give S21 of the whole macro and of the macro
+   built from the two blocks. Their difference in dB, ``wiring_db``, is what
+   the macro's wire resistance costs (the wiring column of the datasheet's
+   model table; none in ``signoff/miyor.toml``), and a1 is the composed gain
+   corrected by it.
+7. A transient of the macro built from the blocks at -30, -24 and -20 dBm
+   gives the gain at each level, and a straight line through the gain in V/V
+   against the square of the incident amplitude gives a3 (the slope is
+   3/4 a3). a3 is scaled by a1 over the line's own intercept, so the model
+   compresses at the transistors' input level with the wiring's loss in its
+   gain. The macro extracted with wire resistance is not used here, because
+   its transient takes over ten minutes a level.
+8. A .noise run of the whole macro from 50 ohm at 290 K gives the noise
    figure, and an S-parameter run with EN low gives OFF_GAIN as the largest
    \|S21\| from 2.40 to 2.48 GHz.
-8. Icarus runs the model with these parameters on a -40 dBm tone, and the
+9. Icarus runs the model with these parameters on a -40 dBm tone, and the
    bench prints ``s21_error_db``, the difference between ``model_gain_db``
-   and the whole macro's S21 at 2.44 GHz from its own S-parameter run. The
-   row model_s21 holds it to 0.5 dB at every corner.
+   and the whole macro's S21 at 2.44 GHz. In ``signoff/miyor_macro.toml``
+   the reference is the macro extracted with wire resistance, and the row
+   model_s21_wiring holds the error to 0.5 dB at the five corners of the
+   model table. In ``signoff/miyor.toml`` the reference is the macro of the
+   capacitance-only blocks, and the row model_s21 holds it to 0.5 dB at every
+   corner.
 
 Any failed simulation, a missing or garbled figure in a log, or a level
 whose gain has not settled stops the bench with a non-zero exit.
@@ -116,8 +133,8 @@ and the figure reads low. An empty bin prints at the floor of 1e-18 V
 Sweeps
 ------
 
-``make model-sweeps`` runs the model bench at each of the five corners and
-sweeps the model in Icarus. It writes ``build/model_sweeps/compression.csv``
+``make model-sweeps`` runs the model bench of ``signoff/miyor_macro.toml`` at
+each of the five corners and sweeps the model in Icarus. It writes ``build/model_sweeps/compression.csv``
 (one tone from -40 to -5 dBm) and ``build/model_sweeps/two_tone.csv`` (two
 tones from -40 to -20 dBm each), and the table ``doc/model_sweeps.rst`` of
 IP1dB and IIP3 per corner. IIP3 is read at -30 dBm a tone, as in the

@@ -113,7 +113,7 @@ proc corner_parameters {corner} {
         set text [read $channel]
         close $channel
     } else {
-        set command [list signoff sim signoff/miyor.toml model --corner $corner --samples 0]
+        set command [list signoff sim signoff/miyor_macro.toml model --corner $corner --samples 0]
         if {$schematic} {lappend command --schematic}
         set source "the output of [join $command]"
         puts "model_sweeps: [join $command]"
@@ -292,8 +292,8 @@ dict for {source members} $groups {
     lappend sources "$source ([join $members {, }])"
 }
 if {[dict size $logs] == 0} {
-    set core [expr {$schematic ? "the schematic core" : "the extracted core"}]
-    set origin "the model parameters that `signoff sim signoff/miyor.toml model --samples 0` gave on $core\
+    set core [expr {$schematic ? "the schematics" : "the macro extracted with wire resistance"}]
+    set origin "the model parameters that `signoff sim signoff/miyor_macro.toml model --samples 0` gave on $core\
                 at commit $commit, one corner at a time"
 } elseif {$run_dir ne ""} {
     set origin "the model parameters that the model bench of a whole signoff run printed\

@@ -346,7 +346,7 @@ def main():
                    os.path.join(options.out, "noise_figure.png"))
         gains_caption = gains_source
         if model is not None:
-            gains_caption += f"\ndashed: real-number model with parameters from the same run, {options.model}"
+            gains_caption += f"\ndashed: real-number model, parameters from the macro with wire resistance, {options.model}"
         plot_compression(gains, ip1db, model, gains_caption,
                          os.path.join(options.out, "gain_compression.png"))
         plot_turn_on(turn_on, turn_on_source, os.path.join(options.out, "turn_on.png"))

@@ -71,7 +71,7 @@ def test_reads_signoff_summary(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "slow_hot a1 6.1 V/V, a3 -45 /V^2, NF 1.6 dB, off gain 0.01 V/V" in result.stdout
     table = (tmp_path / "model_sweeps.rst").read_text()
-    assert "signoff sim signoff/miyor.toml model --samples 0` gave on the extracted core" in table
+    assert "signoff sim signoff/miyor_macro.toml model --samples 0` gave on the macro extracted with wire resistance" in table
     assert "one corner at a time" in table
 
 
