@@ -72,7 +72,7 @@ emitter_follower    emitter_follower.sp    4 units Nx=10 at 6 mA with an rsil ba
                                            0.4 V in its collector. Output block: one cmim 75 um square, the
                                            largest that MIM.g allows. A 5 k rppd bleed discharges the emitter
                                            with EN low, fast enough to keep it within 0.4 V of the falling base.
-coils               coil.sp                ideal L with series R = 2 pi 2.44 GHz L / 10 (Lg 5.3, Le 0.37 and
+coils               coil.sp                ideal L with series R = 2 pi 2.44 GHz L / 10 (Lg 5.3, Le 0.40 and
                                            Lload 1.2 nH). Lload is large against the tank cmim, so the loaded Q
                                            is about 2.
 macro               miyor.sp               DC block, Lg, miyor_core, Le, Lload and the follower.
@@ -296,7 +296,7 @@ Budgets
 -------
 
 The design column comes from the sparam, noise and dc benches at tt in the
-whole ``make signoff`` at commit 771c939 (``signoff/miyor.toml``, both
+whole ``make signoff`` at commit 25ae190 (``signoff/miyor.toml``, both
 blocks extracted with capacitance only, and ``signoff/miyor_macro.toml``,
 the macro extracted with wire resistance), and the layout scripts' logs of
 ``make layout`` at that commit.
@@ -307,9 +307,10 @@ Quantity               Limit                            Design at tt
 Supply current         36 mW at tt                      27.6 mW at 2.4 V: input 3.5 mA, follower sink 6.1, bleed 0.3,
                                                         divider 1.0, helper 0.1, enable 0.04, IBIAS 0.2
 Noise figure           4.0 dB, 3.0 dB stretch at tt     1.6 dB; Lg loss (R = 8 ohm) is the largest share
-S21                    13 dB over 2.40 to 2.48 GHz      15.6 dB with wire resistance (16.1 dB capacitance only);
+S21                    13 dB over 2.40 to 2.48 GHz      15.4 dB with wire resistance (15.7 dB capacitance only);
                                                         stage gain about wT/(2 w Rs) times R_L
-S21 spread             3 dB                             2.2 dB over five corners and 16 mismatch samples
+S21 spread             3 dB                             2.3 dB with wire resistance over the macro's 14 corners and
+                                                        16 mismatch samples; 2.4 dB capacitance only over five
 Emitter path           none                             0.085 ohm from the emit port to the input units, 1.36 ohm a
                                                         sink unit to gnd (layout scripts), each in its ballast
 Reverse Vbe            0.8 V (own row)                  0.44 V at most over the dc transient (fast_cold, -40 C)
@@ -317,12 +318,12 @@ Current density        70 % of the process limit        0.65 in the core, 0.60 i
                                                         macro's straps (layout scripts)
 Rollett K, delta       K > 1, delta < 1                 K above 40 (above 7 with wire resistance), delta at most
                                                         0.96 at 100 MHz (both ports blocked there)
-Vce, 2.5 V             1.5 V, both EN states            1.29 V at the operating point; 1.498 V at a tenth of the
+Vce, 2.5 V             1.5 V, both EN states            1.29 V at the operating point; 1.474 V at a tenth of the
                                                         current through the transient (the ramp copy, fast_cold,
                                                         125 C), against a 1.4 V target
 Shared returns         0.3 mV between mirror grounds    0.081 mV (the core's link to the gnd pin, macro script)
-Tank straps            30 fF                            0.9 fF (tank in the macro's extraction, 163.0 fF,
-                                                        against the two blocks', 162.2 fF)
+Tank straps            30 fF                            0.9 fF (tank in the macro's extraction, 162.7 fF,
+                                                        against the two blocks', 161.9 fF)
 Tank loop wiring       none                             0.56 ohm in series with Lload (core script),
                                                         set against the series spoiler
 =====================  ===============================  ============================================================

@@ -6,8 +6,10 @@ supply and temperature together. The crossings pull them apart: slow
 transistors against fast passives and the reverse, and fast transistors hot at
 the low supply. Each block's shortest bench runs once at each crossing on the
 schematic, with no mismatch. The crossings are outside CI, except
-slow_cold_bcs, which is a corner of ``signoff/miyor.toml`` as well, so that
-every row holds there on every landing.
+slow_cold_bcs, which is a corner of every configuration in ``signoff/``, and
+fast_hot, which ``signoff/miyor_macro.toml`` runs with the other supply and
+temperature ends of the paired corners, so that every row holds there on
+every landing.
 
 =============  =======  ==========  =====================  ======  ======  ==========
 Crossing       Process  npn13G2     Resistors, capacitors  VCC     Temp    EN level
@@ -33,12 +35,15 @@ missed. The dc figures are those at the crossing's own supply and temperature.
 It then runs sparam at each crossing on the whole macro extracted with wire
 resistance (``benches/crossings_macro.toml``) and prints its figures. It
 exits non-zero when a row is missed or a run gives no figures. A full pass
-took 13 minutes for the first part at commit 771c939.
+took 13 minutes for the first part at commit 771c939 and 23 minutes at
+commit 25ae190, and the whole command 33 minutes there.
 
-The configuration ``benches/crossings.toml`` includes ``signoff/miyor.toml``
-and ``benches/crossing_corners.toml``, which holds the four crossings that CI
-does not run; ``benches/crossings_macro.toml`` includes the same corners with
-``signoff/miyor_macro.toml``. They are kept out of ``signoff/`` because CI
+The configuration ``benches/crossings.toml`` includes ``signoff/miyor.toml``,
+``benches/supply_corners.toml`` (for fast_hot) and
+``benches/crossing_corners.toml``, which holds the three crossings of
+passives against transistors that CI does not run;
+``benches/crossings_macro.toml`` includes those three with
+``signoff/miyor_macro.toml``, which holds the other two. They are kept out of ``signoff/`` because CI
 runs every configuration there.
 
 First cut
@@ -202,37 +207,81 @@ only fast_cold_wcs passes it, at 16.62 dB. The supply power at slow_hot_bcs
 typical corner, where it is 27.6 mW, so the crossings script reports it as a
 miss although the row judges tt alone.
 
+The re-centred tank
+-------------------
+
+``make crossings`` at commit 25ae190, with the tank cmim at 42.8 um and Le at
+0.40 nH (``doc/failures.rst``, S21 spread over every corner of the macro with
+wire resistance), both blocks extracted with capacitance only. The first
+part took 23 minutes:
+
+==============================  ==============  ==============  ==============  ==============  ==============
+Figure                          slow_cold_bcs   fast_hot        fast_hot_wcs    slow_hot_bcs    fast_cold_wcs
+==============================  ==============  ==============  ==============  ==============  ==============
+S21 min, 2.40-2.48 GHz (dB)     13.64           15.386          16.222          14.175          16.839
+S21 max, 2.40-2.48 GHz (dB)     13.995          15.866          **16.26**       14.543          **16.913**
+S11 max, 2.40-2.48 GHz (dB)     -19.219         -17.14          -17.838         -19.98          -16.338
+Rollett K min                   46.896          64.811          88.586          83.09           64.092
+Rollett delta max               0.94714         0.93993         0.93576         0.92093         0.95468
+NF at 2.44 GHz (dB)             1.4468          2.1414          2.0159          2.5266          1.1118
+Vce max, EN high (V)            1.2428          1.0616          1.0633          1.2131          1.2801
+Vce max, EN low (V)             0.57164         0.14577         0.20678         0.26167         0.48173
+Input current / ratio           0.99959         1.0081          1.0233          1.0234          1.0239
+Sink current / ratio            1.0264          1.0093          1.0096          1.0155          1.0624
+Supply power (mW)               21.277          32.417          31.879          **36.824**      24.192
+Bias loop margin (deg)          67.01           62.49           67.17           69.63           65.68
+==============================  ==============  ==============  ==============  ==============  ==============
+
+and on the whole macro extracted with wire resistance:
+
+==============================  ==============  ==============  ==============  ==============  ==============
+Figure                          slow_cold_bcs   fast_hot        fast_hot_wcs    slow_hot_bcs    fast_cold_wcs
+==============================  ==============  ==============  ==============  ==============  ==============
+S21 min, 2.40-2.48 GHz (dB)     13.611          15.156          15.622          13.92           16.469
+S21 max, 2.40-2.48 GHz (dB)     13.913          15.577          15.732          14.199          **16.502**
+S11 max, 2.40-2.48 GHz (dB)     -15.987         -15.508         -16.581         -16.343         -15.164
+Rollett K min                   9.276           7.9899          8.9178          10.009          7.3672
+Rollett delta max               0.94291         0.93566         0.9295          0.91713         0.94773
+==============================  ==============  ==============  ==============  ==============  ==============
+
+Every binding row holds at every crossing. With wire resistance only
+fast_cold_wcs passes the 16 dB stretch bound, at 16.50 dB; with capacitance
+only fast_hot_wcs does as well. The supply power at slow_hot_bcs is again
+reported as a miss against the 36 mW that the specification states at the
+typical corner only.
+
 Open at the crossings
 ---------------------
 
-At fast_cold_wcs the top of the band was 16.53 dB before the macro was drawn
-(16.62 dB now with wire resistance), over the 16 dB bound of the stretch row
-s21_top. That row gates nothing, and the crossing is not a corner
-of CI. The excess comes from the fast npn13G2 at -40 C against wcs passives,
-and the load cannot take it out without costing the same at slow_hot, the
-lowest corner. Three attempts were made on commit 5854d0d with Le changed
-alone (the X1 row is the earlier table), each run with ``signoff sim
-signoff/miyor.toml sparam`` at every corner and the crossing with
-``signoff sim benches/crossings.toml sparam --corner fast_cold_wcs``:
+At fast_cold_wcs the top of the band is 16.50 dB with the design's circuit
+extracted whole with wire resistance (16.91 dB with capacitance only), over
+the 16 dB bound of the stretch row s21_top. That row gates nothing, and the
+crossing is not a corner of CI. The excess comes from the fast npn13G2 at
+-40 C against wcs passives, and the load cannot take it out without costing
+the same at the lowest corners. Three attempts were made on commit 5854d0d,
+before the macro was drawn, with Le changed alone (the X1 row is the earlier
+table), each run with ``signoff sim signoff/miyor.toml sparam`` at every
+corner and the crossing with ``signoff sim benches/crossings.toml sparam
+--corner fast_cold_wcs``:
 
 ========================================  ====================  ==================  ============================
 Attempt                                   fast_cold_wcs, top    slow_hot, floor     slow_hot, 16 mismatch samples
 ========================================  ====================  ==================  ============================
 X1 mend, Le 0.35 nH                       16.73 dB              13.81 dB            not run
-Le 0.37 nH (the design)                   16.53 dB              13.66 dB            13.44 dB
+Le 0.37 nH                                16.53 dB              13.66 dB            13.44 dB
 Le 0.40 nH                                16.24 dB              13.45 dB            not run
 Le 0.43 nH                                15.96 dB              13.24 dB            13.02 dB
 ========================================  ====================  ==================  ============================
 
-The gain spans 2.87 dB from slow_hot to fast_cold_wcs, and mismatch takes
-another 0.22 dB off slow_hot (16 samples run at slow_hot with
-``--samples 16``, outside CI). The window from 13 to 16 dB therefore holds
-both ends only with 0.02 to 0.04 dB to spare (Le 0.43 nH), which is no design
-margin on the binding row. The design keeps Le at 0.37 nH, with 0.44 dB over
-the binding floor under mismatch at slow_hot, and the crossing's top stays
-listed as unmet in ``signoff/pending`` with its best figure of 16.53 dB.
+The gain then spanned 2.87 dB from slow_hot to fast_cold_wcs, and mismatch
+took another 0.22 dB off slow_hot, so the window from 13 to 16 dB held both
+ends only with 0.02 to 0.04 dB to spare (Le 0.43 nH), which is no design
+margin on the binding row. The design now has Le at 0.40 nH with the tank
+re-centred on the macro with wire resistance, where the floor over the
+macro's fourteen corners is 13.61 dB (slow_cold_bcs), and the crossing's top
+stays listed as unmet in ``signoff/pending`` with its best figure, 16.50 dB.
 Reducing the spread itself would take more feedback in the core or a lower
-loaded Q, which costs noise figure and gain at slow_hot.
+loaded Q, which costs noise figure and gain at the lowest corners.
 
 Note that the resistor corner still moves S21 at tt by -0.28 to +0.14 dB. The
 rsil part of it is -0.13 to +0.03 dB. The rest comes from the bias block,

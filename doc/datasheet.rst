@@ -6,21 +6,24 @@ is an inductively degenerated npn13G2 cascode with a tuned load and an
 emitter follower that drives the mixer's 50 ohm input. The input array is
 sized by its noise parameters, so that the real part of its optimum source
 impedance sits at 50 ohm and the lossy input match only has to cancel
-reactance. With its match it gives about 15.6 dB of gain (the whole macro
-extracted with wire resistance) and a 1.6 dB noise figure at 2.44 GHz and
-typical conditions, from 27.6 mW (the sign-off run of the performance table
-below).
+reactance. With its match it gives about 15.4 dB of gain (the whole macro
+extracted with wire resistance) and a 1.6 dB noise figure (both blocks
+extracted with capacitance only; the wire resistance that lowers the gain
+raises it, to 1.9 dB in the model bench's noise run of the macro extracted
+with it) at 2.44 GHz and typical conditions, from 27.6 mW (the sign-off run
+of the performance table below).
 
 You place MIYOR as one hard macro, ``miyor_macro`` (739 x 334 um, with its
 LEF abstract), and put three coils with a Q of 10 at 2.44 GHz (Lg 5.3 nH, Le
-0.37 nH and Lload 1.2 nH) and the 5.4 pF DC block on its coil ports.
+0.40 nH and Lload 1.2 nH) and the 5.4 pF DC block on its coil ports.
 ``circuits/miyor.sp`` is that whole amplifier. The performance table's rows
 are simulated with the macro's two drawn blocks, the core and the follower,
 extracted with capacitance only, and the coils and the DC block from their
-schematics. One row, the macro's S21, is simulated on the whole macro
-extracted with wire resistance as well: it reads 0.5 to 0.8 dB lower than
-the capacitance-only S21 at the same corner (see Gain with the wiring), and
-it is the figure to design the receiver's gain plan with.
+schematics. The macro's S21, its spread and the model's agreement are
+simulated on the whole macro extracted with wire resistance as well: its
+S21 reads 0.03 to 0.72 dB lower than the capacitance-only S21 at the same
+corner (see Gain with the wiring), and it is the figure to design the
+receiver's gain plan with.
 
 Block diagram
 -------------
@@ -45,7 +48,8 @@ EN switches an HV PMOS between VCC and vcci and clamps IBIAS and the bias
 line, in a start-up sequence that brings the bias up before the rail (see
 Turn-on). With EN low the supply current at the end of the dc bench's 8 us
 disabled phase is under 1 uA at every corner, and RFOUT carries only the
-feedthrough of the idle circuit (about -64 dB, the model bench's OFF_GAIN).
+feedthrough of the idle circuit (-61 to -58 dB at the corners of the model
+table, its OFF_GAIN).
 
 Ports
 -----
@@ -69,7 +73,7 @@ gnd      ground     Metal5, S    one ground                      the whole retur
 =======  =========  ===========  ==============================  =============================================
 
 Pin currents at the dc bench's most, fast_cold, 2.5 V and 125 C, in the whole
-``make signoff`` at commit 771c939: vcc 15.0 mA (11.3 mA at tt), of which
+``make signoff`` at commit 25ae190: vcc 15.0 mA (11.3 mA at tt), of which
 5.0 mA leaves at vcci through Lload and comes back at lld for the input stage
 and cascode, and 8.2 mA feeds the follower's sink; ibias 265 uA; gnd returns all of it, about 11 mA through the pin and the
 input stage's 5 mA through Le. rfb, emit and rfout carry no other DC, en
@@ -98,7 +102,8 @@ Condition              Least      Typical    Greatest   Notes
 =====================  =========  =========  =========  ====================================
 VCC                    2.25 V     2.4 V      2.5 V
 Temperature            -40 C      27 C       125 C
-IBIAS                             200 uA                PTAT, from a PMOS mirror of the kit
+IBIAS                             200 uA                PTAT, from a PMOS mirror of the kit;
+                                                        no tolerance (see below)
 EN high                1.08 V     1.2 V      1.32 V     driven through 1 kohm in the benches
 Source and load                   50 ohm
 =====================  =========  =========  =========  ====================================
@@ -108,7 +113,17 @@ resistors, capacitors and npn13G2), slow_cold (ss, 2.25 V, -40 C, wcs),
 fast_cold (ff, 2.5 V, -40 C, bcs) and slow_cold_bcs (ss, 2.25 V, -40 C, wcs
 npn13G2 against bcs resistors and capacitors). The mismatch run takes 16
 fixed-seed samples at tt, and the same 16 at slow_hot for the row
-s21_mismatch_slow_hot.
+s21_mismatch_slow_hot. The macro extracted with wire resistance is also
+run at the supply and temperature ends of the typical, slow and fast
+corners that these leave out, with EN at 1.08 V for 2.25 V and 1.32 V for
+2.5 V (the further corners' table below).
+
+Every row holds at 200 uA of IBIAS at 27 C, rising with absolute
+temperature, as ``benches/ibias_source.sp`` gives it, and no other current
+was simulated in the sign-off. A scratch run of the macro extracted with
+wire resistance at commit 75b0951 with 180 uA (10 % low) gave 12.97 dB of
+S21 at slow_cold_bcs and 13.05 dB at slow_hot, so a current 10 % low fails
+the 13 dB floor.
 
 Performance
 -----------
@@ -122,12 +137,19 @@ block's own configuration (``signoff/miyor_core.toml`` and
 ``signoff/emitter_follower.toml``), which lists that block alone extracted
 with the other's schematic, and the last from the macro's
 (``signoff/miyor_macro.toml``), with the whole macro extracted with wire
-resistance. Their "drawn layout" rows are the project's own measurement of
+resistance. There the goal s21_spread_db spans its fourteen corners and its
+mismatch run at tt, and model_s21_wiring holds the model against that
+macro. Their "drawn layout" rows are the project's own measurement of
 the layout rules. Those configurations also require zero DRC errors and an
 LVS match of each layout, and the macro's a LEF abstract that holds to its
 layout.
 
 .. include:: datasheet_rows.rst
+
+The macro's further corners, the supply and temperature ends of the typical,
+slow and fast corners (``benches/supply_corners.toml``):
+
+.. include:: datasheet_corners.rst
 
 Gain with the wiring
 --------------------
@@ -136,24 +158,27 @@ The capacitance-only extraction leaves out the wiring's resistance, about
 0.6 ohm in the tank's loop through Lload and about 2 ohm between the
 follower's emitters and its output plate by Magic's estimate. The macro's
 own configuration extracts it. In the whole ``make signoff`` at commit
-771c939, ``signoff/miyor.toml`` (capacitance only) and
+25ae190, ``signoff/miyor.toml`` (capacitance only) and
 ``signoff/miyor_macro.toml`` (with wire resistance) give the lowest and
 highest S21 over the band (dB):
 
 =============  ========================  ========================
 Corner         Capacitance only          With wire resistance
 =============  ========================  ========================
-tt             16.09 to 16.13            15.61 to 15.68
-slow_hot       14.12 to 14.47            13.31 to 13.77
-slow_cold      15.06 to 15.37            14.41 to 14.83
-fast_cold      15.77 to 16.13            15.68 to 16.00
+tt             15.66 to 15.90            15.35 to 15.51
+slow_hot       14.38 to 14.53            13.66 to 13.93
+slow_cold      15.17 to 15.25            14.64 to 14.82
+fast_cold      15.05 to 15.52            15.00 to 15.45
+slow_cold_bcs  13.64 to 13.99            13.61 to 13.91
 =============  ========================  ========================
 
-The series Q-spoiler was shortened for the drawn loop (``doc/failures.rst``),
-so the tank's loaded Q is set with the wiring included. Plan the receiver's
-gain with the right-hand column; the capacitance-only rows of the table above
-read high by that difference, and their band top passes the 16 dB stretch
-bound.
+The series Q-spoiler was shortened for the drawn loop, and the tank cmim and
+Le were set on the macro with wire resistance (``doc/failures.rst``), so the
+tank's loaded Q and centre are set with the wiring included. Plan the
+receiver's gain with the right-hand column; the capacitance-only rows of the
+table above read high by that difference, and in their mismatch run the top
+of the band passes the 16 dB stretch bound (16.08 dB). The two columns lie
+closest at fast_cold and slow_cold_bcs.
 
 Curves
 ------
@@ -211,22 +236,26 @@ Using the real-number model
 ``model/miyor_lna.sv`` gives your chip-level simulation the macro's gain,
 added noise and third-order term at one corner. ``doc/model.rst`` describes
 its ports and parameters. Take the parameters from the ``model`` bench of a
-sign-off run at the corner that you simulate, set them as the module's
-parameter overrides, and update ``rfin`` at twice BANDWIDTH_HZ:
+sign-off run of ``signoff/miyor_macro.toml`` at the corner that you
+simulate, set them as the module's parameter overrides, and update ``rfin``
+at twice BANDWIDTH_HZ. Their gain and noise figure are those of the macro
+extracted with wire resistance:
 
 .. include:: datasheet_model.rst
 
-The model's gain lies within 0.10 dB of the transistors' S21 at 2.44 GHz at
-every corner (the row model_s21 allows 0.5 dB). Its compression follows the
-cubic fitted between -30 and -20 dBm. Against the p1db bench of the same run
-its IP1dB reads from 0.08 dB low (slow_hot) to 1.6 dB high (fast_cold),
-because the transistors compress faster than a cubic near the 1 dB point,
-and at fast_cold their gain first rises by 0.09 dB from -40 to -25 dBm.
-Beyond the 1 dB point the model stays above the transistors at tt and
-fast_cold and falls below them at slow_cold (the dashed curves above). Its
-IIP3 at tt, -8.11 dBm, is 0.40 dB above the bench's worse side. The model is memoryless, so it gives equal
-third-order products on both sides of a two-tone test and no AM-PM
-conversion.
+The model's gain lies within 0.14 dB of the S21 at 2.44 GHz of the macro
+extracted with wire resistance at the five corners of the table (the row
+model_s21_wiring allows 0.5 dB). Its compression follows the cubic fitted
+between -30 and -20 dBm on the macro built from the capacitance-only blocks,
+scaled to that gain. Against the p1db bench of the same run, which is
+capacitance only, its IP1dB reads from 0.04 dB high (slow_hot) to 3.0 dB
+high (fast_cold), because the transistors compress faster than a cubic near
+the 1 dB point, most at fast_cold. In the compression plot the dashed curves
+start lower by the wiring's loss; beyond the 1 dB point the model stays above
+the transistors at fast_cold and falls below them at slow_cold. Its IIP3 at
+tt, -8.07 dBm, is 0.19 dB above the bench's worse side. The model is
+memoryless, so it gives equal third-order products on both sides of a
+two-tone test and no AM-PM conversion.
 
 .. include:: model_sweeps.rst
 
@@ -290,23 +319,24 @@ point at 2.5 V and any temperature, where a discrete part runs at several
 volts. The cascode splits the supply: its base sits at 0.81 of vcci on an
 rsil divider, so the input units see about 1.0 V (0.81 of vcci less the
 cascode's Vbe) and the cascode units 0.19 of vcci plus a cold Vbe. The
-reference and the follower's sink carry collector resistors that drop the
-rest (the sink's rppd takes 0.4 V). The highest Vce in any unit at its
-operating point is 1.29 V, in the follower's sink at fast_cold, 2.5 V and
--40 C (dc bench of the performance table's run). Through EN edges the
-cascode, reference and sink still see more, up to 2.37 V for a few to some
-tens of ns at a few uA; that is open and listed in ``signoff/pending``. The emitter-base junction is held too: its
-breakdown is 1.0 V at least, and through EN falling and rising and VCC
-ramped down and up with EN low, no npn13G2 is reversed by more than 0.39 V
-(the helper at slow_cold_bcs and -40 C, same run), because every node that
+reference carries a diode and the follower's sink an rppd in its collector,
+which drop the rest (the sink's rppd takes 0.4 V). The highest Vce in any
+unit at its operating point is 1.29 V, in a cascode unit at slow_cold_bcs,
+2.5 V and -40 C (dc bench of the performance table's run). Through EN edges
+some units still see more than 1.5 V for some tens of ns at a few uA, and the
+row vce_conducting holds every unit that carries a tenth or more of its own
+current to 1.5 V (1.474 V at worst, same run). The emitter-base junction is
+held too: its breakdown is 1.0 V at least, and through EN falling and rising
+and VCC ramped down and up, no npn13G2 is reversed by more than 0.44 V (the
+ramp copy's diode at fast_cold and -40 C, same run), because every node that
 would float above a falling base has a discharge path.
 
 Coil Q. The coils are lumped models with a Q of 10 at 2.44 GHz, against 50 and
 more for discrete coils. Lg (5.3 nH) then carries 8.1 ohm in series with the
 source, which adds about 0.65 dB of noise figure by itself, and that is most
 of the 0.7 dB between the core's NFmin (0.92 dB at tt, ``make
-noise-params``) and the macro's noise figure (1.61 dB, the performance
-table's run). A Q of 50 would cost about 0.14 dB. This loss, not the
+noise-params``) and the macro's noise figure (1.62 dB, the performance
+table's run, both capacitance only). A Q of 50 would cost about 0.14 dB. This loss, not the
 transistor, dominates the noise figure, so the match has the fewest
 elements that cancel the input reactance: a DC block and one series coil.
 
@@ -314,9 +344,10 @@ Emitter sizing. A discrete design cannot choose its transistor's size, so it
 transforms the source. On chip the emitter area and the current density are
 free, and the optimum source resistance falls as the area rises at a fixed
 density. The input array is therefore sized so that Re(Zopt) sits at
-50 ohm: 14 units of Nx = 10 at 25 uA per Nx (3.5 mA) give 49.6 + j58.3 ohm
-on the extracted core at tt (``make noise-params``). The source seen through
-Cdc and Lg is close to that, and Le (0.37 nH) sets the real part of the
+50 ohm: 14 units of Nx = 10 at 25 uA per Nx (3.5 mA) give 50.2 + j58.3 ohm
+on the core extracted with capacitance only at tt (``make noise-params`` at
+commit 25ae190). The source seen through Cdc and Lg is close to that, and Le
+(0.40 nH) sets the real part of the
 input impedance to 50 ohm for the power match, so noise and power match
 need no transformation.
 
@@ -326,7 +357,7 @@ Planted faults
 The sign-off runs plant five faults in a copy of the project, each a slip a
 designer could make, and each must fail a row: the rail switch's Miller
 capacitor left out of the schematic and the drawn core, so vcci steps up in
-tens of ns at each EN rise (rail_rise), Le typed as 3.7 nH (s21), the
+tens of ns at each EN rise (rail_rise), Le typed as 4.0 nH (s21), the
 follower's output block drawn 7.5 um square instead of 75 um (s21; the
 effect of the same slip on the model is in ``doc/failures.rst``), a via
 stack in the core typed 0.2 um off its place, which leaves 0.20 um beside a

@@ -602,3 +602,31 @@ of the gate's Miller loop and no extracted or mismatch cases.
      - documents
      - Both corrected in ``doc/architecture.rst``.
      - none
+
+Review of the gain to plan with
+-------------------------------
+
+Two failing cases were shown on the signed-off macro extracted with wire
+resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Spread over every supply and temperature end and the tt mismatch run:
+       3.07 dB, 16.38 dB at ff, 2.5 V, 125 C against 13.31 dB at slow_hot.
+     - goal missed
+     - Tank cmim 42.8 um, Le 0.40 nH.
+     - s21_spread_db, ``signoff/miyor_macro.toml``.
+   * - W2
+     - The model's gain, composed from capacitance-only blocks, 0.525 dB above
+       that macro's S21 at slow_hot.
+     - row missed
+     - a1 corrected by the wiring's loss.
+     - model_s21_wiring, same configuration.

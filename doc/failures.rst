@@ -587,3 +587,61 @@ TopVia2 array running into the follower's own TopVia2 in its ground bus
 um wide, and the band's cuts stop 1.5 um short of the follower's bus. After
 the spoiler was shortened, its tank head's TopVia1 started below the
 TopMetal1 rail (TV1.d); it now starts at a fixed height under the rail.
+
+S21 spread over every corner of the macro with wire resistance
+--------------------------------------------------------------
+
+Once ``signoff/miyor_macro.toml`` ran the supply and temperature ends of the
+typical, slow and fast corners and the tt mismatch run, its spread goal
+failed at commit 3d5e5c2: 3.0672 dB, from 16.375 dB at fast_hot_2v5 (ff,
+bcs, 2.5 V, 125 C) down to 13.308 dB at slow_hot. The figures below come
+from scratch AC runs of that commit's extracted macro over 2.40 to
+2.48 GHz, with one change at a time.
+
+The wiring does not set the spread. With the resistors of one net at a time
+set to 1 mohm, the tank loop's lld wiring cost 0.38, 0.40 and 0.36 dB and
+the follower's emitter wiring 0.43, 0.44 and 0.44 dB at slow_hot,
+fast_hot_2v5 and fast_cold alike. The corners do. From tt at 2.25 V and
+125 C, wcs npn13G2 alone took 1.01 dB off the band's lowest figure, wcs
+cmim 0.58 dB and wcs rsil 0.04 dB. At slow_hot the gain fell from 13.77 dB
+at 2.40 GHz to 13.31 dB at 2.48 GHz, against 0.15 dB across the band at
+slow_cold_bcs, so the tank sat low on this netlist. At the top, bcs
+npn13G2 added 0.97 dB at 2.5 V and 125 C, and 2.5 V added 0.38 dB over
+2.25 V at ff and 125 C. There the input units' current rose from 337 to
+360 uA a unit, because their base current fell from 0.372 to 0.315 uA as
+their Vcb went from 0.41 to 0.61 V, while the reference's Vce stayed near
+a Vbe, so the drops across the matched base feeds parted by about 3 mV.
+
+Tried one at a time: Lload at 1.15 nH (floor 13.21 dB, top 15.93 dB, with
+0.21 dB left on the floor); the three base feeds at half their length
+(the supply's rise fell from 0.38 to 0.27 dB, but the feed's loading of the
+base took 0.17 to 0.45 dB at every corner, floor 13.14 dB); the tank cmim
+at 43.6 um (floor 13.65 dB, top 16.33 dB, but the top of the band at the
+crossing fast_cold_wcs rose from 16.62 to 16.74 dB, over a tenth of that
+listed miss's excess); and Le at 0.40 nH (floor 13.09 dB, top 16.07 dB).
+Fix: the tank cmim at 42.8 um, centred so that its right edges stay on the
+tank rail and the vcci riser, with Le at 0.40 nH. Each takes more off the
+fast corners than off slow_hot, and the tank cmim re-centres the band on
+the macro's own extraction. In the whole ``make signoff`` at commit
+25ae190, ``signoff/miyor_macro.toml`` gave a floor of 13.611 dB at
+slow_cold_bcs (13.66 dB at slow_hot), a top of 15.944 dB at fast_hot_2v5,
+15.17 to 15.83 dB in the mismatch run and a spread of 2.3334 dB. The top of
+the band at the crossing fast_cold_wcs went to 16.50 dB on the macro and
+16.91 dB with capacitance only (``signoff sim`` of sparam at that crossing
+on the same circuit).
+
+Model's gain from the capacitance-only blocks
+---------------------------------------------
+
+The model bench composed a1 from the core and the follower extracted with
+capacitance only, so the model's gain missed the wiring's loss that the
+macro extracted with wire resistance shows. Run in
+``signoff/miyor_macro.toml`` at commit adb2f15 (``signoff sim
+signoff/miyor_macro.toml model --corner slow_hot``), it read 14.349 dB
+against that macro's 13.824 dB at 2.44 GHz, 0.525 dB apart against the
+0.5 dB of the row model_s21_wiring. Fix: the bench runs S21 of the macro
+built from the blocks as well, and corrects the composed gain by its
+difference from the whole macro's S21 (wiring_db, -0.657 dB there). The
+same run then read 0.131 dB. The cubic is fitted on the blocks' macro,
+because the level transient of the macro extracted with wire resistance
+took about ten minutes a level in that run.
