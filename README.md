@@ -224,12 +224,14 @@ and of both blocks took 134 s, and the spec group 505 s, for sparam at 14
 corners and 16 mismatch samples and the model bench at five corners (175 to
 233 s each).
 
-`.ci/run` on a fresh clone with an empty HOME passed at commits 063412b,
-f449e1d and baf1808 in 1683 s, 1926 s and 1613 s, before the macro's further
-corners, mismatch run and model bench were added. The architecture's CI
-budget is 30 minutes; `make test` alone now takes about 45 minutes, so the
-budget is missed (`signoff/pending`), and so is the design target of 20
-minutes.
+`.ci/run` on a fresh clone with an empty HOME passed at commit 52d8b87 in
+2666 s on 8 cores (`make test` 2644 s), all four configurations ending in
+SIGNOFF PASS; the faults of `signoff/miyor.toml` took 908 s there and the
+spec group of `signoff/miyor_macro.toml` 433 s. The architecture's CI budget
+is 30 minutes, which that run missed by 866 s (`signoff/pending`), and the
+design target of 20 minutes is missed too. Before the macro's further
+corners, mismatch run and model bench were added, the runs at commits
+063412b, f449e1d and baf1808 took 1683 s, 1926 s and 1613 s.
 
 ## Use
 
